@@ -1,0 +1,20 @@
+* out_driver: CML output driver with 50 ohm back-termination to vdd, fully switched.
+* Ports: inp inn outp outn ib vdd vss.  Non-inverting: outp follows inp.
+*   outp, outn  the IP's output pins, into 100 ohm differential plus 100 fF a side.
+*   ib          the bias tree's iref mirror (constant current, not constant-gm), 100 uA at
+*               code 3: the swing I x (50 || 50 ohm) = 10 mA x 25 ohm = 250 mV a side,
+*               500 mVppd differential when fully switched, holds over corners.
+* Small-signal gain is about 0 dB (gm 40 mS into 25 ohm); its job is swing and matching.
+.subckt out_driver inp inn outp outn ib vdd vss
+* back-termination: rppd 10 um x 1.65 um = 50 ohm (260 * 1.65 / 10 + 7)
+xrp vdd outp vss rppd w=10u l=1.65u b=0
+xrn vdd outn vss rppd w=10u l=1.65u b=0
+* switching pair: 120 um, 24 fingers, L = 0.13 um: fully steers 10 mA with the last cell's
+* 0.4 Vppd a side; 42 uA/um at balance keeps its input load near 180 fF.
+xm1 outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=24
+xm2 outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=24
+* tail: 400 um / 0.3 um = 100 x the 4 um diode: 10 mA; 25 uA/um for a low Vdsat, since the
+* tail node sits near 0.2 V below inputs at the last cell's common mode.
+xmt tail ib vss vss sg13_lv_nmos w=400u l=0.3u ng=40
+xmd ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+.ends out_driver

@@ -1,0 +1,49 @@
+* ruspeak_open / ruspeak: top level of the 10 Gb/s limiting post-amplifier. .included by the benches.
+* Ports: inp inn outp outn iref pd trim0 trim1 trim2 vdd vss
+*   inp, inn    input pins, 50 ohm to vdd each (CML input, common mode vdd)
+*   outp, outn  output pins, 50 ohm back-terminated, for 100 ohm differential and 100 fF a side
+*   iref        reference current from the bench, 100 uA into the pin
+*   pd          power-down (1: every tail off, outputs at vdd); trim0..2: tail trim code
+* Signal path: term_in -> gain_chain (gain cells 1..5) -> out_driver; offset_loop senses
+* gain cell 5 and subtracts at term_in's outputs. ctrl decodes pd and trim for bias_tree.
+* Peaking coils (lumped, Q = 8 at 5 GHz, outside the drawn core), m = 3.1:
+*   L = (R + Rcoil)^2 C / 3.1, C = 1 / (2 pi R f3) from the unpeaked stage's own -3 dB point
+*   measured in the whole chain at tt (run recorded in docs/failures.md, "coil sizing").
+.subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss
++ l0=0.292n l1=1.423n l2=1.351n l3=1.026n l4=0.762n l5=0.633n
+* logic: pd, trim -> en, th0..6 (gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells)
+xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
+* bias: constant-gm master for term_in and the cells, iref mirrors for driver and loop
+xbias iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_drv ib_ofc vdd vss bias_tree
+* input termination and first stage (4 mA): node R 100 ohm, C 88 fF -> 0.292 nH
+xin inp inn a1p a1n l0p l0n ib_in vdd vss term_in
+xl0p vdd l0p coil l={l0}
+xl0n vdd l0n coil l={l0}
+* the drawn core: five tapered gain cells
+xcore a1p a1n sop son l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 vdd vss gain_chain
+* cell 1: R 232 ohm, C 78 fF -> 1.423 nH; cell 2: R 199 ohm, C 100 fF -> 1.351 nH
+* cell 3: R 155 ohm, C 126 fF -> 1.026 nH; cell 4: R 116 ohm, C 167 fF -> 0.762 nH
+* cell 5: R 87 ohm, C 245 fF (driver input and loop sense) -> 0.633 nH
+xl1p vdd l1p coil l={l1}
+xl1n vdd l1n coil l={l1}
+xl2p vdd l2p coil l={l2}
+xl2n vdd l2n coil l={l2}
+xl3p vdd l3p coil l={l3}
+xl3n vdd l3n coil l={l3}
+xl4p vdd l4p coil l={l4}
+xl4n vdd l4n coil l={l4}
+xl5p vdd l5p coil l={l5}
+xl5n vdd l5n coil l={l5}
+* output driver, 10 mA from the iref mirror
+xdrv sop son outp outn ib_drv vdd vss out_driver
+* the sense point (cell 5's output, also the driver's input) is the port pair sop/son and
+* the loop's input is sip/sin, so that the loop bench can break the loop there; ruspeak below
+* joins them.
+* offset cancellation: sense cell 5's output, inject at term_in's output
+xofc sip sin a1p a1n ib_ofc vdd vss offset_loop
+.ends ruspeak_open
+
+* ruspeak: the product, with the offset loop closed.
+.subckt ruspeak inp inn outp outn iref pd trim0 trim1 trim2 vdd vss
+xr inp inn outp outn iref pd trim0 trim1 trim2 s6p s6n s6p s6n vdd vss ruspeak_open
+.ends ruspeak
