@@ -9,10 +9,11 @@
 * back-termination: rppd 10 um x 1.65 um = 50 ohm (260 * 1.65 / 10 + 7)
 xrp vdd outp vss rppd w=10u l=1.65u b=0
 xrn vdd outn vss rppd w=10u l=1.65u b=0
-* switching pair: 120 um, 24 fingers, L = 0.13 um: fully steers 10 mA with the last cell's
-* 0.4 Vppd a side; 42 uA/um at balance keeps its input load near 180 fF.
-xm1 outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=24
-xm2 outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=24
+* switching pair: 80 um, 16 fingers, L = 0.13 um: fully steers 10 mA with the last cell's
+* 0.35 V a side; 62 uA/um at balance keeps its input load near 130 fF (120 um cost the
+* last cell 2.5 GHz of its own bandwidth, 80 um gives up 1 dB of small-signal gain).
+xm1 outn inp tail vss sg13_lv_nmos w=80u l=0.13u ng=16
+xm2 outp inn tail vss sg13_lv_nmos w=80u l=0.13u ng=16
 * tail: 400 um / 0.3 um = 100 x the 4 um diode: 10 mA; 25 uA/um for a low Vdsat, since the
 * tail node sits near 0.2 V below inputs at the last cell's common mode.
 xmt tail ib vss vss sg13_lv_nmos w=400u l=0.3u ng=40

@@ -10,7 +10,7 @@
 *   L = (R + Rcoil)^2 C / 3.1, C = 1 / (2 pi R f3) from the unpeaked stage's own -3 dB point
 *   measured in the whole chain at tt (run recorded in docs/failures.md, "coil sizing").
 .subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss
-+ l0=0.292n l1=1.423n l2=1.351n l3=1.026n l4=0.762n l5=0.633n
++ l0=0.300n l1=1.459n l2=1.288n l3=0.986n l4=0.734n l5=0.635n
 * logic: pd, trim -> en, th0..6 (gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells)
 xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
 * bias: constant-gm master for term_in and the cells, iref mirrors for driver and loop
