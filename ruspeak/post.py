@@ -1,0 +1,151 @@
+"""Post-processing of the ac, loop and prbs benches: `python3 -m ruspeak.post ac|loop|prbs`.
+
+Reads the bench's wrdata files from $SIGNOFF_DIR (or --dir) and prints each figure as
+`name = number`. A figure that cannot be measured is not printed: its reason goes to stderr and
+the exit status is non-zero. --plot FILE.png writes a small plot (ac: gain and group delay; loop:
+|T| and phase; prbs: the eye folded at 2 UI).
+"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import eye, loop, measure, prbs, wrdata
+
+
+def _columns(path, names, complex_names=()):
+    data = wrdata.read(path)
+    for name in names:
+        if name not in data:
+            raise ValueError(f"{path}: no column {name}")
+    for name in complex_names:
+        if not np.iscomplexobj(data[name]):
+            raise ValueError(f"{path}: column {name} is real, a complex vector is expected")
+    return data
+
+
+def _ac(folder):
+    d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
+    f, h = d["frequency"], d["vo"] / d["vi"]
+    figs = [("gain_db", lambda: measure.gain_db(f, h)),
+            ("bw_ghz", lambda: measure.bw_ghz(f, h)),
+            ("peaking_db", lambda: measure.peaking_db(f, h)),
+            ("gd_var_ps", lambda: measure.gd_var_ps(f, h)),
+            ("fl_khz", lambda: measure.fl_khz(f, h)),
+            ("s11_db", lambda: measure.s11_db(f, d["vi"], d["ii"]))]
+    stages = sorted((n for n in d if re.fullmatch(r"n[1-9][0-9]*", n)), key=lambda n: int(n[1:]))
+    for n in stages:
+        if not np.iscomplexobj(d[n]):
+            raise ValueError(f"ac.txt: column {n} is real, a complex vector is expected")
+        figs.append((f"bw_{n}_ghz", lambda n=n: measure.bw_ghz(f, d[n] / d["vi"])))
+    return figs, (f, h)
+
+
+def _loop(folder):
+    v = _columns(os.path.join(folder, "loop_v.txt"), ["frequency", "vy", "vx"], ["vy", "vx"])
+    i = _columns(os.path.join(folder, "loop_i.txt"), ["frequency", "iy", "ix"], ["iy", "ix"])
+    f = v["frequency"]
+    if len(f) != len(i["frequency"]) or not np.allclose(f, i["frequency"], rtol=1e-9, atol=0):
+        raise ValueError("loop_v.txt and loop_i.txt have different frequencies")
+    t = loop.t_of_f(v["vy"], v["vx"], i["iy"], i["ix"])
+    return [("pm_deg", lambda: loop.pm_deg(f, t)),
+            ("t0_db", lambda: loop.t0_db(f, t)),
+            ("fc_khz", lambda: loop.fc_khz(f, t))], (f, t)
+
+
+def _prbs(folder):
+    d = _columns(os.path.join(folder, "prbs.txt"), ["time", "vo"])
+    if np.iscomplexobj(d["vo"]):
+        raise ValueError("prbs.txt: column vo is complex, a real vector is expected")
+    t, vo, seq = d["time"], d["vo"], prbs.bits()
+    delay = eye.delay_ps(t, vo, seq) * 1e-12
+    return [("swing_mvppd", lambda: eye.swing_mvppd(t, vo, seq, delay)),
+            ("errors", lambda: eye.errors(t, vo, seq, delay)),
+            ("eye_ui", lambda: eye.eye_ui(t, vo, seq, delay)),
+            ("delay_ps", lambda: delay * 1e12)], (t, vo, delay)
+
+
+def _fmt(x):
+    return np.format_float_positional(float(f"{x:.4g}"), trim="-")
+
+
+def _plot(mode, data, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    if mode == "prbs":
+        fig, a = plt.subplots(figsize=(6, 3.5))
+    else:
+        fig, (a, b) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    if mode == "ac":
+        f, h = data
+        a.semilogx(f, 20 * np.log10(np.abs(h)))
+        a.set_ylabel("gain (dB)")
+        band = (f >= 1e8) & (f <= 2e10)
+        b.semilogx(f[band], measure.group_delay(f, h)[band] * 1e12)
+        b.set_ylabel("group delay (ps)")
+        b.set_xlabel("frequency (Hz)")
+    elif mode == "loop":
+        f, t = data
+        a.semilogx(f, 20 * np.log10(np.abs(t)))
+        a.axhline(0, color="grey", lw=0.5)
+        a.set_ylabel("|T| (dB)")
+        b.semilogx(f, np.degrees(np.unwrap(np.angle(t))))
+        b.set_ylabel("phase of T (deg)")
+        b.set_xlabel("frequency (Hz)")
+    else:
+        t, vo, delay = data
+        start = prbs.T_LEAD + prbs.N_WARM * prbs.T_BIT + delay
+        stop = start + prbs.N_JUDGE * prbs.T_BIT
+        tt = np.arange(start, stop, 0.5e-12)
+        phase = (tt - start) % (2 * prbs.T_BIT)
+        wrap = np.concatenate([[False], np.diff(phase) < 0])
+        v = np.interp(tt, t, vo) * 1e3
+        v[wrap] = np.nan                         # break the line at each fold
+        a.plot(phase * 1e12, v, lw=0.4, color="C0")
+        a.set_xlabel("time in 2 UI (ps)")
+        a.set_ylabel("vo (mV, differential)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
+    ap.add_argument("mode", choices=["ac", "loop", "prbs"])
+    ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
+    ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
+    args = ap.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ruspeak.post: SIGNOFF_DIR is not set and no --dir given", file=sys.stderr)
+        return 2
+    try:
+        figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
+    except (OSError, ValueError) as err:
+        print(f"ruspeak.post {args.mode}: {err}", file=sys.stderr)
+        return 1
+    failed = 0
+    for name, measure_it in figs:
+        try:
+            value = float(measure_it())
+            if not np.isfinite(value):
+                raise ValueError(f"{value} is not a number")
+        except ValueError as err:
+            print(f"ruspeak.post {args.mode}: {name} not measured: {err}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{name} = {_fmt(value)}")
+    if args.plot:
+        try:
+            _plot(args.mode, data, args.plot)
+        except (OSError, ValueError) as err:
+            print(f"ruspeak.post {args.mode}: plot not written: {err}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

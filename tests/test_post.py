@@ -1,0 +1,182 @@
+"""ruspeak.post run as the benches run it, in a subprocess, on files written here from known responses."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from ruspeak import prbs
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_table(path, scale, columns):
+    """A wrdata-style table: complex columns as two columns under one name."""
+    names, cols = [scale[0]], [scale[1]]
+    for name, v in columns:
+        if np.iscomplexobj(v):
+            names += [name, name]
+            cols += [v.real, v.imag]
+        else:
+            names.append(name)
+            cols.append(v)
+    with open(path, "w") as fh:
+        fh.write(" " + " ".join(f"{n:<19s}" for n in names) + "\n")
+        for row in np.array(cols).T:
+            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
+
+
+def post(*args, env_dir=None):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(env_dir)
+    run = subprocess.run([sys.executable, "-m", "ruspeak.post", *args], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    figs = {}
+    for line in run.stdout.splitlines():
+        name, value = line.split(" = ")
+        figs[name] = float(value)
+    return run.returncode, figs, run.stderr
+
+
+def pole(f, fp):
+    return 1 / (1 + 1j * f / fp)
+
+
+def chain(f):
+    # 40 dB with a 1 MHz high-pass, a Q = 0.8 pair at 9 GHz and a 12 GHz pole
+    s = 1j * f / 9e9
+    return 100 * (1j * f / 1e6) / (1 + 1j * f / 1e6) / (1 + s / 0.8 + s * s) * pole(f, 12e9)
+
+
+def zin(f):
+    return 100 / (1 + 2j * np.pi * f * 100 * 125e-15)
+
+
+def write_ac(folder, garble=False):
+    f = 10 * 10 ** np.arange(0, np.log10(4e9) + 1e-9, 0.05)
+    vi = 0.5 * zin(f) / (zin(f) + 100)               # 1 V differential source behind 100 ohm
+    cols = [("vo", vi * chain(f)), ("vi", vi), ("ii", vi / zin(f)),
+            ("n1", vi * 3 * pole(f, 20e9)), ("n2", vi * 9 * pole(f, 20e9) * pole(f, 15e9))]
+    write_table(folder / "ac.txt", ("frequency", f), cols)
+    if garble:
+        text = (folder / "ac.txt").read_text().splitlines()
+        text[40] = text[40].replace("e", "x", 1)
+        (folder / "ac.txt").write_text("\n".join(text) + "\n")
+
+
+def half_power(hf, lo, hi):
+    ref = abs(hf(1e9))
+    return 10 ** brentq(lambda u: abs(hf(10**u)) / ref - 2**-0.5, np.log10(lo), np.log10(hi))
+
+
+def test_ac(tmp_path):
+    write_ac(tmp_path)
+    code, figs, err = post("ac", "--dir", str(tmp_path), "--plot", str(tmp_path / "ac.png"))
+    assert code == 0, err
+    assert list(figs) == ["gain_db", "bw_ghz", "peaking_db", "gd_var_ps", "fl_khz", "s11_db",
+                          "bw_n1_ghz", "bw_n2_ghz"]
+    assert figs["gain_db"] == pytest.approx(20 * np.log10(abs(chain(1e9))), abs=0.005)
+    assert figs["bw_ghz"] == pytest.approx(half_power(chain, 2e9, 3e10) / 1e9, rel=1e-3)
+    x = np.logspace(8, np.log10(2e10), 100001)
+    assert figs["peaking_db"] == pytest.approx(20 * np.log10(np.abs(chain(x)).max() / abs(chain(1e9))), abs=0.01)
+    assert figs["fl_khz"] == pytest.approx(half_power(chain, 1e5, 1e8) / 1e3, rel=1e-3)
+    s11 = 20 * np.log10(abs((zin(5e9) - 100) / (zin(5e9) + 100)))
+    assert figs["s11_db"] == pytest.approx(s11, abs=0.01)
+    assert figs["bw_n1_ghz"] == pytest.approx(np.sqrt(400 + 2), rel=1e-3)
+    assert figs["bw_n2_ghz"] == pytest.approx(half_power(lambda u: pole(u, 20e9) * pole(u, 15e9), 2e9, 3e10) / 1e9, rel=1e-3)
+    assert 5 < figs["gd_var_ps"] < 40
+    assert (tmp_path / "ac.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_ac_from_signoff_dir(tmp_path):
+    write_ac(tmp_path)
+    code, figs, err = post("ac", env_dir=tmp_path)
+    assert code == 0, err
+    assert len(figs) == 8
+
+
+def test_ac_garbled_fails(tmp_path):
+    write_ac(tmp_path, garble=True)
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "ac.txt" in err
+
+
+def test_ac_missing_fails(tmp_path):
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {}
+
+
+def test_no_folder_fails():
+    code, figs, err = post("ac")
+    assert code != 0 and figs == {} and "SIGNOFF_DIR" in err
+
+
+def test_ac_unmeasurable_figure_not_printed(tmp_path):
+    # no high-pass: fl_khz cannot be measured; the others print, the run fails
+    f = 10 * 10 ** np.arange(0, np.log10(4e10) + 1e-9, 0.05)
+    vi = np.full(len(f), 0.5 + 0j)
+    write_table(tmp_path / "ac.txt", ("frequency", f),
+                [("vo", vi * 50 * pole(f, 7e9)), ("vi", vi), ("ii", vi / 100.5)])
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and "fl_khz" not in figs and "fl_khz" in err
+    assert figs["bw_ghz"] == pytest.approx(np.sqrt(49 + 2), rel=1e-3)
+
+
+def test_ac_real_vo_fails(tmp_path):
+    f = 10 * 10 ** np.arange(0, np.log10(4e10) + 1e-9, 0.05)
+    vi = np.full(len(f), 0.5 + 0j)
+    write_table(tmp_path / "ac.txt", ("frequency", f),
+                [("vo", np.abs(vi * 50 * pole(f, 7e9))), ("vi", vi), ("ii", vi / 100)])
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {}
+
+
+def test_loop(tmp_path):
+    # T = 10 / (1 + s / 2 pi 10 kHz) through a loaded break (Zs = 1 kohm, Zl = 4 kohm), as in test_loop
+    f = 10 * 10 ** np.arange(0, 8.0001, 0.05)
+    a = 12.5 * pole(f, 1e4)
+    zs, zl = 1e3, 4e3
+    vy = 1 / (1 + a + zs / zl)
+    v = 1 / (1 / zl + (1 + a) / zs)
+    write_table(tmp_path / "loop_v.txt", ("frequency", f), [("vy", vy), ("vx", vy - 1)])
+    write_table(tmp_path / "loop_i.txt", ("frequency", f), [("iy", v / zl), ("ix", -(1 + a) * v / zs)])
+    code, figs, err = post("loop", "--dir", str(tmp_path), "--plot", str(tmp_path / "loop.png"))
+    assert code == 0, err
+    assert figs == pytest.approx({"pm_deg": 95.74, "t0_db": 20.0, "fc_khz": 99.5}, abs=0.05)
+    # the current run swept differently: fails
+    write_table(tmp_path / "loop_i.txt", ("frequency", f[1:]), [("iy", (v / zl)[1:]), ("ix", (-(1 + a) * v / zs)[1:])])
+    code, figs, err = post("loop", "--dir", str(tmp_path))
+    assert code != 0 and figs == {}
+
+
+def test_prbs(tmp_path):
+    # the source's bits, delayed 123 ps, 400 mVppd, edges smoothed by a zero-phase Gaussian of 10 ps
+    dt = 1e-12
+    t = np.arange(0, prbs.T_STOP + dt / 2, dt)
+    tp, vp = prbs.waveform(prbs.bits(), 0.2)
+    v = np.interp(t - 123e-12, tp, vp, left=0.0)
+    k = np.arange(-50, 51) * dt
+    g = np.exp(-0.5 * (k / 10e-12) ** 2)
+    v = np.convolve(v, g / g.sum(), mode="same")
+    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", v)])
+    code, figs, err = post("prbs", "--dir", str(tmp_path), "--plot", str(tmp_path / "eye.png"))
+    assert code == 0, err
+    assert list(figs) == ["swing_mvppd", "errors", "eye_ui", "delay_ps"]
+    assert figs["swing_mvppd"] == pytest.approx(400, rel=1e-2)
+    assert figs["errors"] == 0
+    assert figs["delay_ps"] == pytest.approx(123, abs=2)
+    assert 0.9 < figs["eye_ui"] <= 1.0
+    assert (tmp_path / "eye.png").stat().st_size > 1000
+    # inverted output: every judged bit wrong, still printed (it was measured), exit 0
+    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", -v)])
+    code, figs, err = post("prbs", "--dir", str(tmp_path))
+    assert figs["errors"] == 254 and figs["eye_ui"] == 0
+    # the record ends early: fails, nothing printed
+    keep = t < prbs.T_LEAD + 100 * prbs.T_BIT
+    write_table(tmp_path / "prbs.txt", ("time", t[keep]), [("vo", v[keep])])
+    code, figs, err = post("prbs", "--dir", str(tmp_path))
+    assert code != 0 and figs == {}

@@ -1,0 +1,93 @@
+"""ruspeak.prbs: the PRBS7 sequence, its timing and the bench's include file."""
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ruspeak import eye, prbs, wrdata
+
+
+def test_prbs7_sequence():
+    b = prbs.bits(3 * 127).astype(int)
+    assert np.array_equal(b[:127], b[127:254]) and np.array_equal(b[:127], b[254:])
+    assert all(not np.array_equal(b[:127], np.roll(b[:127], k)) for k in range(1, 127))
+    assert b[:127].sum() == 64                                   # 64 ones, 63 zeros a period
+    assert np.array_equal(b[7:], b[:-7] ^ b[1:-6])               # x^7 + x^6 + 1: b[n] = b[n-7] ^ b[n-6]
+    assert list(b[:8]) == [0, 0, 0, 0, 0, 0, 1, 0]               # seed all ones: 1^1 six times, then 1
+    runs = [len(r) for r in re.findall(r"1+|0+", "".join(map(str, b[:127])) * 2)]
+    assert max(runs) == 7
+
+
+def test_timing_constants():
+    assert prbs.T_STOP == pytest.approx(1e-9 + 272 * 100e-12)
+    assert prbs.N_JUDGE == 2 * 127 and prbs.N_WARM == 16
+    assert list(prbs.judged()[[0, -1]]) == [16, 269]
+
+
+def parse_include(lines):
+    """{source name: (node, times, values)} from the include file's lines."""
+    out, name = {}, None
+    for line in lines:
+        if line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            nums = line[1:].replace(")", " ").split()
+            out[name][1].extend(float(x) for x in nums)
+            continue
+        m = re.fullmatch(r"(\w+) (\w+) 0 pwl\(", line)
+        assert m, line
+        name = m.group(1)
+        out[name] = (m.group(2), [])
+    return {k: (node, np.array(v[0::2]), np.array(v[1::2])) for k, (node, v) in out.items()}
+
+
+def test_pwl_lines():
+    lines = prbs.pwl_lines(20e-3)
+    assert "python3 -m ruspeak.prbs" in lines[1] and "do not edit" in lines[1]
+    assert all(len(l[1:].replace(")", "").split()) <= 20 for l in lines if l.startswith("+"))
+    src = parse_include(lines)
+    assert set(src) == {"vdata_p", "vdata_n"}
+    (np_, tp, vp), (nn, tn, vn) = src["vdata_p"], src["vdata_n"]
+    assert (np_, nn) == ("datap", "datan")
+    assert np.array_equal(tp, tn) and np.allclose(vn, -vp)
+    assert np.all(np.diff(tp) > 0) and tp[-1] < prbs.T_STOP
+    assert set(np.round(vp[2:], 9)) == {0.005, -0.005}          # +-5 mV a side: 20 mVppd EMF
+    b = prbs.bits()
+    k = np.arange(len(b))
+    # zero through the lead-in, then each bit at its level at its centre, '1' positive on datap
+    assert np.interp(prbs.T_LEAD - 26e-12, tp, vp) == 0.0
+    assert np.allclose(np.interp(prbs.T_LEAD + (k + 0.5) * prbs.T_BIT, tp, vp), np.where(b, 5e-3, -5e-3))
+    # 20-80 % in 30 ps, centred on the boundary: at the boundary +-15 ps the ramp is at -+0.6 of the level
+    edge = np.nonzero(b[1:] != b[:-1])[0][0] + 1
+    tb = prbs.T_LEAD + edge * prbs.T_BIT
+    v_from, v_to = (5e-3 if b[edge - 1] else -5e-3), (5e-3 if b[edge] else -5e-3)
+    assert np.interp(tb, tp, vp) == pytest.approx(0.0, abs=1e-12)
+    assert np.interp(tb - 15e-12, tp, vp) == pytest.approx(v_from + 0.2 * (v_to - v_from), abs=1e-9)
+    assert np.interp(tb + 15e-12, tp, vp) == pytest.approx(v_from + 0.8 * (v_to - v_from), abs=1e-9)
+    assert np.interp(tb + 25e-12, tp, vp) == pytest.approx(v_to, abs=1e-12)
+    assert np.interp(tb - 25e-12, tp, vp) == pytest.approx(v_from, abs=1e-12)
+
+
+def test_module_entry_writes_include():
+    run = subprocess.run([sys.executable, "-m", "ruspeak.prbs"], capture_output=True, text=True, check=True)
+    assert run.stdout.splitlines() == prbs.pwl_lines()
+
+
+def test_include_runs_in_ngspice(tmp_path):
+    # the include file as ngspice reads it: the differential source carries the bits, 20 mVppd
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    (tmp_path / "prbs7_src.inc").write_text("\n".join(prbs.pwl_lines()) + "\n")
+    (tmp_path / "deck.cir").write_text(
+        "* reads the PRBS7 include\n.include prbs7_src.inc\nrp datap 0 1meg\nrn datan 0 1meg\n"
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+        f"tran 1p {prbs.T_STOP:.6g}\nlet vo = v(datap) - v(datan)\nwrdata out.txt vo\n.endc\n.end\n")
+    run = subprocess.run([ngspice, "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    d = wrdata.read(tmp_path / "out.txt")
+    t, vo, b = d["time"], d["vo"], prbs.bits()
+    assert eye.errors(t, vo, b, 0.0) == 0
+    assert eye.swing_mvppd(t, vo, b, 0.0) == pytest.approx(20.0, rel=1e-6)
