@@ -1,0 +1,27 @@
+Ruspeak offset bench: input-referred offset after the loop
+* Both inputs at the source's level (vdd) through 50 ohm, no signal: the DC differential
+* output over the 1 GHz differential gain (output pins over input pins) is the input-referred
+* offset. The sign-off tool runs this deck for each fixed-seed mismatch sample.
+.include $ROOT/cells/gain_chain.spice
+.include $ROOT/cells/ruspeak.spice
+.include $ROOT/benches/pins.inc
+vsp sp 0 dc {vdd} ac 0.5 0
+vsn sn 0 dc {vdd} ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
+.control
+save v(outp) v(outn) v(inp) v(inn)
+op
+let vod = v(outp) - v(outn)
+let vod_mv = vod * 1000
+print vod_mv
+set vodc = "$&vod"
+ac lin 1 1e9 1e9
+let g1g = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain1g_db = db(g1g)
+print gain1g_db
+let vos_mv = abs($vodc) / g1g * 1000
+print vos_mv
+.endc
+.end
