@@ -14,8 +14,8 @@ xrn vdd outn vss rppd w=10u l=1.65u b=0
 * last cell 2.5 GHz of its own bandwidth, 80 um gives up 1 dB of small-signal gain).
 xm1 outn inp tail vss sg13_lv_nmos w=80u l=0.13u ng=16
 xm2 outp inn tail vss sg13_lv_nmos w=80u l=0.13u ng=16
-* tail: 400 um / 0.3 um = 100 x the 4 um diode: 10 mA; 25 uA/um for a low Vdsat, since the
+* tail: 800 um / 0.3 um = 100 x the 8 um diode: 10 mA; 12.5 uA/um for a low Vdsat, since the
 * tail node sits near 0.2 V below inputs at the last cell's common mode.
-xmt tail ib vss vss sg13_lv_nmos w=400u l=0.3u ng=40
-xmd ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+xmt tail ib vss vss sg13_lv_nmos w=800u l=0.3u ng=80
+xmd ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 .ends out_driver

@@ -3,6 +3,8 @@
 #   make cells/ctrl.spice   synthesise onto the kit's standard cells (Yosys + abc, typical Liberty)
 #                           and write the SPICE subcircuit `ctrl` that instances them
 #   make ctrl-bench         Icarus bench on the RTL and on the gate netlist (tb/run_ctrl.sh)
+#   make ctrl-flow          the kit's stock OpenROAD flow (flow/ctrl_flow.sh): violations and slack at
+#                           slow and fast, 5 % derate; work folder a mktemp -d, or CTRL_FLOW_WORK=DIR
 
 CTRL_PDK_ROOT ?= $(if $(PDK_ROOT),$(PDK_ROOT),/opt/pdk)
 CTRL_KIT      := $(CTRL_PDK_ROOT)/ihp-sg13g2
@@ -22,3 +24,7 @@ cells/ctrl.spice: rtl/ruspeak_ctrl.sv flow/synth_ctrl.tcl flow/gates2spice.py
 .PHONY: ctrl-bench
 ctrl-bench:
 	bash tb/run_ctrl.sh
+
+.PHONY: ctrl-flow
+ctrl-flow:
+	$(if $(CTRL_FLOW_WORK),SIGNOFF_DIR=$(CTRL_FLOW_WORK)) bash flow/ctrl_flow.sh

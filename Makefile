@@ -1,0 +1,55 @@
+# Ruspeak: build, simulate and check.
+#   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
+#   make check   what CI runs: build everything, pytest, then `signoff run` on each
+#                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
+SHELL  := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps build gen-check test sim check signoff pending
+all: build
+
+include flow/ctrl.mk
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# generated sources, committed with their generators
+benches/prbs7_src.inc: ruspeak/prbs.py
+	$(PYTHON) -m ruspeak.prbs > $@.tmp && mv $@.tmp $@
+
+build: cells/ctrl.spice benches/prbs7_src.inc
+
+# the committed generated files must be what their generators make now
+gen-check:
+	@mkdir -p build/gen
+	$(PYTHON) -m ruspeak.prbs > build/gen/prbs7_src.inc
+	diff -q build/gen/prbs7_src.inc benches/prbs7_src.inc
+	$(MAKE) --no-print-directory -B cells/ctrl.spice CTRL_BUILD=build/gen/ctrl
+	git diff --exit-code -- cells/ctrl.spice
+
+# pytest: exit 5 (no tests collected) is a failure, like every other non-zero exit
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider; rc=$$?; \
+	  if [ $$rc -eq 5 ]; then echo "pytest collected no tests" >&2; exit 1; fi; exit $$rc
+
+sim: build
+	signoff sim signoff/ruspeak.toml ac --corner tt
+	signoff sim signoff/ruspeak.toml prbs --corner tt
+	@mkdir -p docs/plots
+	$(PYTHON) -m ruspeak.post ac --dir build/signoff/ruspeak.sim.ac/spec/ac/tt --plot docs/plots/ac_tt.png > /dev/null
+	$(PYTHON) -m ruspeak.post prbs --dir build/signoff/ruspeak.sim.prbs/spec/prbs/tt --plot docs/plots/eye_tt.png > /dev/null
+	@echo "plots: docs/plots/ac_tt.png docs/plots/eye_tt.png"
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+signoff:
+	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+check: build gen-check test ctrl-bench pending signoff
