@@ -21,8 +21,8 @@ xcf fp fn cap_cmim w=81.6u l=81.6u
 * divided by the forward gain to the sense point.
 xmf1 injp fp ftail vss sg13_lv_nmos w=12u l=0.2u ng=4
 xmf2 injn fn ftail vss sg13_lv_nmos w=12u l=0.2u ng=4
-* tail: 80 um / 0.3 um = 10 x the 8 um diode (12.5 uA/um, low Vdsat like the cells' tails): 1 mA
-xmt ftail ib vss vss sg13_lv_nmos w=80u l=0.3u ng=8
+* tail: 10 fingers of the diode's 10 um / 0.3 um finger (10 uA/um, low Vdsat like the cells'): 1 mA
+xmt ftail ib vss vss sg13_lv_nmos w=100u l=0.3u ng=10
 * local diode for the bias tree's 100 uA
-xmd ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4
+xmd ib ib vss vss sg13_lv_nmos w=10u l=0.3u ng=1
 .ends offset_loop

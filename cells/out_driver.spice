@@ -14,8 +14,9 @@ xrn vdd outn vss rppd w=10u l=1.65u b=0
 * last cell 2.5 GHz of its own bandwidth, 80 um gives up 1 dB of small-signal gain).
 xm1 outn inp tail vss sg13_lv_nmos w=80u l=0.13u ng=16
 xm2 outp inn tail vss sg13_lv_nmos w=80u l=0.13u ng=16
-* tail: 800 um / 0.3 um = 100 x the 8 um diode: 10 mA; 12.5 uA/um for a low Vdsat, since the
+* tail: 117 fingers of the diode's 10 um / 0.3 um finger: 10 mA (100 x 1.17: a finger at the
+* tail's 0.2 V carries 0.85 of the diode's current at 0.42 V); 10 uA/um for a low Vdsat, since the
 * tail node sits near 0.2 V below inputs at the last cell's common mode.
-xmt tail ib vss vss sg13_lv_nmos w=800u l=0.3u ng=80
-xmd ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4
+xmt tail ib vss vss sg13_lv_nmos w=1170u l=0.3u ng=117
+xmd ib ib vss vss sg13_lv_nmos w=10u l=0.3u ng=1
 .ends out_driver

@@ -17,10 +17,10 @@ xrn ln outn vss rppd w=4u l={rl} b=0
 * sigma(Vos) about 2 mV (review R9); Cin about 130 fF a side, under the 250 fF budget.
 xm1 outn inp tail vss sg13_lv_nmos w={wp} l=0.13u ng={ngp}
 xm2 outp inn tail vss sg13_lv_nmos w={wp} l=0.13u ng={ngp}
-* tail: 320 um / 0.3 um = 40 x the 8 um diode (12.5 uA/um): 4 mA at code 3; the tail node sits near
+* tail: 40 fingers of the diode's 10 um / 0.3 um finger (10 uA/um): 4 mA at code 3; the tail node sits near
 * 0.5 V since the gates are at vdd, so headroom is ample here.
-xmt tail ib vss vss sg13_lv_nmos w=320u l=0.3u ng=32
-xmd ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4
+xmt tail ib vss vss sg13_lv_nmos w=400u l=0.3u ng=40
+xmd ib ib vss vss sg13_lv_nmos w=10u l=0.3u ng=1
 * estimated wire load on each output
 xcwp outp vss cparasitic c={cw}
 xcwn outn vss cparasitic c={cw}

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import eye, loop, measure, prbs, wrdata
+from . import coils, eye, loop, measure, prbs, wrdata
 
 
 def _columns(path, names, complex_names=()):
@@ -41,6 +41,43 @@ def _ac(folder):
             raise ValueError(f"ac.txt: column {n} is real, a complex vector is expected")
         figs.append((f"bw_{n}_ghz", lambda n=n: measure.bw_ghz(f, d[n] / d["vi"])))
     return figs, (f, h)
+
+
+def _coils(folder, l_list):
+    """Unpeaked chain (coils near zero): node C per stage, the coil for m = 3.1 and the m that
+    the coil in use sets. Stage 0 is n1/vi, stage k is n(k+1)/nk; each stage's load R is
+    1 / Re(g<k>) at the lowest frequency, from the bench's copies of the load resistors."""
+    d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vi"], ["vi"])
+    f = d["frequency"]
+    nodes = ["vi"] + [f"n{k}" for k in range(1, len(l_list) + 1)]
+    for n in nodes + [f"g{k}" for k in range(len(l_list))]:
+        if n not in d or not np.iscomplexobj(d[n]):
+            raise ValueError(f"ac.txt: no complex column {n} for {len(l_list)} stages")
+    r_list = []
+    for k in range(len(l_list)):
+        g = d[f"g{k}"][0].real
+        if not g > 0:
+            raise ValueError(f"ac.txt: g{k} is not a positive conductance")
+        r_list.append(1.0 / g)
+    figs = []
+    for k, (r, l_used) in enumerate(zip(r_list, l_list)):
+        h = d[nodes[k + 1]] / d[nodes[k]]
+        c = lambda h=h, r=r: coils.node_c(f, h, r)
+        figs += [(f"r{k}_ohm", lambda r=r: r),
+                 (f"c{k}_ff", lambda c=c: c() * 1e15),
+                 (f"lfit{k}_nh", lambda c=c, r=r: coils.coil_for(r, c()) * 1e9),
+                 (f"m{k}", lambda c=c, r=r, l=l_used: coils.m_of(r, c(), l * 1e-9))]
+    return figs, None
+
+
+def _floats(text, what):
+    try:
+        vals = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise ValueError(f"{what}: not a comma-separated list of numbers: {text!r}") from None
+    if not vals or any(v <= 0 for v in vals):
+        raise ValueError(f"{what}: values must be positive")
+    return vals
 
 
 def _loop(folder):
@@ -114,7 +151,8 @@ def _plot(mode, data, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["ac", "loop", "prbs"])
+    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils"])
+    ap.add_argument("--l", help="coils: coil in use at each stage, nH, comma-separated")
     ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
     args = ap.parse_args(argv)
@@ -123,7 +161,14 @@ def main(argv=None):
         print("ruspeak.post: SIGNOFF_DIR is not set and no --dir given", file=sys.stderr)
         return 2
     try:
-        figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
+        if args.mode == "coils":
+            if not args.l:
+                raise ValueError("coils needs --l")
+            if args.plot:
+                raise ValueError("coils has no plot")
+            figs, data = _coils(folder, _floats(args.l, "--l"))
+        else:
+            figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
     except (OSError, ValueError) as err:
         print(f"ruspeak.post {args.mode}: {err}", file=sys.stderr)
         return 1

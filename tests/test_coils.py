@@ -1,0 +1,82 @@
+"""Coil sizing: known RC stages give back their C, the m = 3.1 coil and its m."""
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ruspeak import coils
+
+
+def _pole(f, fp):
+    return 1.0 / (1 + 1j * f / fp)
+
+
+F = np.logspace(7, 11, 801)
+
+
+def test_node_c_of_a_single_pole():
+    r, c = 200.0, 100e-15
+    fp = 1 / (2 * math.pi * r * c)
+    assert coils.node_c(F, 2.0 * _pole(F, fp), r) == pytest.approx(c, rel=2e-3)
+    # twice the R on the same pole is half the C: a factor of 2 is caught
+    assert coils.node_c(F, _pole(F, fp), 2 * r) == pytest.approx(c / 2, rel=2e-3)
+
+
+def test_coil_for_m_3p1_counts_its_series_resistance():
+    r, c = 232.0, 80e-15
+    l = coils.coil_for(r, c)
+    rc = 2 * math.pi * 5e9 * l / 8
+    assert (r + rc) ** 2 * c / l == pytest.approx(3.1, rel=1e-6)
+    assert l == pytest.approx(1.459e-9, rel=5e-3)          # the figure of cells/ruspeak.spice, l1
+    assert l > r * r * c / 3.1                               # the coil's own R raises L
+    assert coils.m_of(r, c, l) == pytest.approx(3.1, rel=1e-6)
+    assert coils.m_of(r, c, l / 2) == pytest.approx(2 * 3.1, rel=0.05)
+
+
+def test_bad_inputs_raise():
+    with pytest.raises(ValueError):
+        coils.coil_for(-1, 1e-13)
+    with pytest.raises(ValueError):
+        coils.m_of(100, 1e-13, 0)
+    with pytest.raises(ValueError):
+        coils.node_c(F, np.ones_like(F, dtype=complex), 100.0)   # no -3 dB point
+
+
+def _write_chain(path, rs, cs):
+    """ac.txt of a chain of single-pole stages with loads rs and node capacitances cs."""
+    h = np.ones_like(F, dtype=complex)
+    cols = {"vi": h.copy()}
+    for k, (r, c) in enumerate(zip(rs, cs), start=1):
+        h = h * 1.9 * _pole(F, 1 / (2 * math.pi * r * c))
+        cols[f"n{k}"] = h.copy()
+    for k, r in enumerate(rs):
+        cols[f"g{k}"] = np.full_like(F, 1 / r, dtype=complex)
+    names = ["frequency"] + [n for n in cols for _ in (0, 1)]
+    rows = [[f] + [v for n in cols for v in (cols[n][i].real, cols[n][i].imag)] for i, f in enumerate(F)]
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in rows:
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def test_post_coils_prints_each_stage(tmp_path):
+    rs, cs = [100.0, 232.0], [90e-15, 80e-15]
+    _write_chain(tmp_path / "ac.txt", rs, cs)
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
+                          "--l", "0.3,1.459"], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    figs = dict(line.split(" = ") for line in out.stdout.strip().splitlines())
+    assert float(figs["r1_ohm"]) == pytest.approx(232, rel=1e-6)
+    assert float(figs["c0_ff"]) == pytest.approx(90, rel=5e-3)
+    assert float(figs["c1_ff"]) == pytest.approx(80, rel=5e-3)
+    assert float(figs["m1"]) == pytest.approx(3.1, rel=1e-2)
+
+
+def test_post_coils_fails_on_missing_stage(tmp_path):
+    _write_chain(tmp_path / "ac.txt", [100.0], [90e-15])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
+                          "--l", "0.3,1.459"], capture_output=True, text=True)
+    assert out.returncode != 0
+    assert "n2" in out.stderr
