@@ -8,22 +8,23 @@
 * gain cell 5 and subtracts at term_in's outputs. ctrl decodes pd and trim for bias_tree.
 * Peaking coils (lumped, Q = 8 at 5 GHz, outside the drawn core), m = 3.1:
 *   L = (R + Rcoil)^2 C / 3.1, C = 1 / (2 pi R f3) from the unpeaked stage's own -3 dB point
-*   measured in the whole chain at tt (run recorded in docs/failures.md, "coil sizing").
+*   measured in the whole chain at tt: benches/coils.sp prints C, the fitted L and the m that
+*   each coil below sets (3.08 to 3.14 at tt; the rows coil_m_min and coil_m_max hold it).
 .subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss
 + l0=0.300n l1=1.459n l2=1.288n l3=0.986n l4=0.734n l5=0.635n lscale=1
 * logic: pd, trim -> en, th0..6 (gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells)
 xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
 * bias: constant-gm master for term_in and the cells, iref mirrors for driver and loop
 xbias iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_drv ib_ofc vdd vss bias_tree
-* input termination and first stage (4 mA): node R 100 ohm, C 88 fF -> 0.292 nH
+* input termination and first stage (4 mA): node R 100 ohm, C 92 fF -> 0.300 nH
 xin inp inn a1p a1n l0p l0n ib_in vdd vss term_in
 xl0p vdd l0p coil l={l0*lscale}
 xl0n vdd l0n coil l={l0*lscale}
 * the drawn core: five tapered gain cells
 xcore a1p a1n sop son l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 vdd vss gain_chain
-* cell 1: R 232 ohm, C 78 fF -> 1.423 nH; cell 2: R 199 ohm, C 100 fF -> 1.351 nH
-* cell 3: R 155 ohm, C 126 fF -> 1.026 nH; cell 4: R 116 ohm, C 167 fF -> 0.762 nH
-* cell 5: R 87 ohm, C 245 fF (driver input and loop sense) -> 0.633 nH
+* cell 1: R 232 ohm, C 80 fF -> 1.459 nH; cell 2: R 199 ohm, C 97 fF -> 1.288 nH
+* cell 3: R 155 ohm, C 123 fF -> 0.986 nH; cell 4: R 116 ohm, C 163 fF -> 0.734 nH
+* cell 5: R 87 ohm, C 250 fF (driver input and loop sense) -> 0.635 nH
 xl1p vdd l1p coil l={l1*lscale}
 xl1n vdd l1n coil l={l1*lscale}
 xl2p vdd l2p coil l={l2*lscale}

@@ -67,6 +67,8 @@ def _coils(folder, l_list):
                  (f"c{k}_ff", lambda c=c: c() * 1e15),
                  (f"lfit{k}_nh", lambda c=c, r=r: coils.coil_for(r, c()) * 1e9),
                  (f"m{k}", lambda c=c, r=r, l=l_used: coils.m_of(r, c(), l * 1e-9))]
+    ms = [m for name, m in figs if name.startswith("m")]
+    figs += [("m_min", lambda: min(m() for m in ms)), ("m_max", lambda: max(m() for m in ms))]
     return figs, None
 
 

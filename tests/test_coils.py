@@ -65,13 +65,17 @@ def test_post_coils_prints_each_stage(tmp_path):
     rs, cs = [100.0, 232.0], [90e-15, 80e-15]
     _write_chain(tmp_path / "ac.txt", rs, cs)
     out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
-                          "--l", "0.3,1.459"], capture_output=True, text=True)
+                          "--l", "0.6,1.459"], capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
     figs = dict(line.split(" = ") for line in out.stdout.strip().splitlines())
     assert float(figs["r1_ohm"]) == pytest.approx(232, rel=1e-6)
     assert float(figs["c0_ff"]) == pytest.approx(90, rel=5e-3)
     assert float(figs["c1_ff"]) == pytest.approx(80, rel=5e-3)
     assert float(figs["m1"]) == pytest.approx(3.1, rel=1e-2)
+    # the worst of both stages, whichever is larger: stage 0's coil is twice its fit here
+    m0 = float(figs["m0"])
+    assert m0 == pytest.approx(3.1 / 2, rel=0.05)
+    assert float(figs["m_min"]) == pytest.approx(m0) and float(figs["m_max"]) == pytest.approx(float(figs["m1"]))
 
 
 def test_post_coils_fails_on_missing_stage(tmp_path):
@@ -80,3 +84,13 @@ def test_post_coils_fails_on_missing_stage(tmp_path):
                           "--l", "0.3,1.459"], capture_output=True, text=True)
     assert out.returncode != 0
     assert "n2" in out.stderr
+
+
+def test_post_coils_worst_in_the_other_order(tmp_path):
+    _write_chain(tmp_path / "ac.txt", [100.0, 232.0], [90e-15, 80e-15])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
+                          "--l", "0.3,2.9"], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    figs = {k: float(v) for k, v in (line.split(" = ") for line in out.stdout.strip().splitlines())}
+    assert figs["m1"] < figs["m0"]
+    assert figs["m_min"] == pytest.approx(figs["m1"]) and figs["m_max"] == pytest.approx(figs["m0"])

@@ -1,0 +1,91 @@
+# Ruspeak
+
+Ruspeak is a 10 Gb/s limiting post-amplifier for the receive path of an optical link, in IHP
+SG13G2 with 1.2 V sg13_lv MOS only. It takes a differential signal of 10 mVppd and up from a TIA
+behind 50 ohm a side, amplifies it to a limited CML swing into 100 ohm differential with 100 fF a
+side, and keeps its group delay flat so that the eye stays open. Its technique is shunt peaking at
+m = R^2 C / L = 3.1, the maximally flat group-delay value, on every peaked node's whole C.
+
+State: first cut on transistors (schematic with estimated wire loads). The whole chain with its
+logic amplifies a 10 Gb/s PRBS7 at every corner with no error; the corners still miss gain, group
+delay and swing (below, and signoff/pending). Nothing is drawn yet.
+
+## Block diagram
+```
+                vdd (1.14-1.26 V)          coils: 2 per peaked stage, lumped, Q = 8 at 5 GHz, outside the core
+ 50 ohm +-----------+  +------------- gain_chain (core, to be drawn) -------------+  +------------+
+ src -->| term_in   |->| gain_cell 1 -> 2 -> 3 -> 4 -> gain_cell 5                |->| out_driver |--> 100 ohm diff
+ PRBS   | 2x50 ohm  |  | 3, 3.5, 4.5, 6, 8 mA, neutralised, each peaked m = 3.1   |  | 50 ohm b-t |    + 100 fF/side
+        | to vdd    |  +-----------------------------------------------+---------+  | 10 mA      |
+        | 4 mA      |<--- injection: feedback pair drains ----------+   |            +------------+
+        +-----------+                                               |   | sense
+                                         offset_loop: 2 x 2 Mohm rhigh, 10 pF floating cap_cmim, 1 mA pair
+ iref --> bias_tree: constant-gm master (rppd) -> term_in, gain cells;  iref mirrors -> driver, loop
+ pd, trim[2:0] --> ctrl (rtl/ruspeak_ctrl.sv on the kit's cells) --> en, th[6:0] --> bias_tree
+```
+
+| cell (cells/) | ports | what it is |
+|---|---|---|
+| term_in | inp inn outp outn lp ln ib vdd vss | 50 ohm rppd to vdd a side, 80 um pair, 4 mA, 100 ohm peaked load |
+| gain_cell | inp inn outp outn lp ln ib vdd vss | NMOS CML pair, rppd loads, cross-coupled cap_cmim, tail mirror; one file, sized by parameter |
+| gain_chain | inp inn outp outn l1p l1n ... l5p l5n ib1 ... ib5 vdd vss | the five tapered gain cells (the core) |
+| out_driver | inp inn outp outn ib vdd vss | 80 um pair, 10 mA from the iref mirror, 50 ohm back-termination |
+| offset_loop | senp senn injp injn ib vdd vss | rhigh + floating cap_cmim low-pass, short feedback pair at term_in's outputs |
+| bias_tree | iref en th0 ... th6 ib_in ib_g1 ... ib_g5 ib_drv ib_ofc vdd vss | constant-gm master, iref mirrors, thermometer trim, power-down, start-up |
+| coil | a b | lumped L with series R for Q = 8 at 5 GHz (the only element that is not a kit device) |
+| ctrl | pd trim0 trim1 trim2 en th0 ... th6 vdd vss | gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells (generated: `make cells/ctrl.spice`) |
+| ruspeak | inp inn outp outn iref pd trim0 trim1 trim2 vdd vss | top level; ruspeak_open opens the offset loop for the loop bench |
+
+## Results
+Run: `signoff run signoff/ruspeak.toml` on commit "Docs, pending list, ..." of 2026-12-25
+(its table is build/signoff/ruspeak/spec/table.md). View: **schematic** with estimated wire loads
+for every transistor row (no layout is drawn, so nothing is extracted); logic rows from Icarus and
+the kit's OpenROAD flow. Trim code 3 everywhere.
+
+| row | limit | tt | worst (corner) | state |
+|---|---|---|---|---|
+| gain | >= 32 dB | 36.0 dB | 24.95 dB (ss_hot_lowr); 28.95 at ss_hot | **missed**, pending |
+| bandwidth | >= 5 GHz | 6.66 GHz | 5.37 GHz (ss_cold) | met |
+| peaking | <= 1 dB | 0.03 dB | 0.08 dB (ss_hot_lowr) | met |
+| group_delay | <= 12 ps | 9.98 ps | 13.02 ps (ss_hot_lowr) | **missed**, pending |
+| low_corner | <= 1000 kHz | 47.3 kHz | 101.7 kHz (ff_cold) | met |
+| swing | >= 300 mVppd | 460.8 mVppd | 162.9 mVppd (ss_hot_lowr); 253.7 at ss_hot | **missed**, pending |
+| offset | <= 1.5 mV | 0.61 mV, worst of 30 samples | | met |
+| power | <= 60 mW | 48.0 mW | tt only | met |
+| loop_stability | >= 60 deg | 94.3 deg | 92.5 deg (ff_cold) | met |
+| startup | <= 2 us | 0.11 us | 0.19 us (ss_cold) | met |
+| function_typical | 0 errors | 0 | tt only | met |
+| function | 0 errors | 0 | 0 at every corner | met |
+| model_bandwidth | <= 10 % | | | no model yet, pending |
+| logic_bench / logic_reset | 0 / 0 | 0 / 0 | | met (Icarus, RTL and gates) |
+| logic_routing | 0 | 0 | | met (route DRC and KLayout block rules; 13 chip-level density rules reported apart) |
+| logic_slack_slow / _fast | >= 0 ns | 4.36 / 4.15 ns | | met (virtual clock, 5 % derate) |
+| s11 (stretch) | <= -10 dB | -18.1 dB | -16.9 dB (ff_cold) | met |
+| eye (stretch, model) | >= 0.7 UI | | | no model yet (the transistor prbs bench gives 0.99 UI at tt, not this row) |
+| chain_bw_ss_hot (own) | >= 5.6 GHz | | 5.58 GHz (ss_hot) | **missed**, pending |
+| trim_monotonic (own) | >= 0.5 mA | 3.96 mA | tt only | met |
+| coil_m_min / coil_m_max (own) | 2.9 / 3.3 | 3.08 / 3.14 | tt only | met |
+
+Against the plan's targets at tt on the schematic: gain 36.0 dB (target 37: missed by 1 dB),
+bandwidth 6.66 GHz (target 7.5: missed), group delay 9.98 ps (target 4: missed), swing 461 mVppd
+(target 450: met), power 48.0 mW (target 52: met). Plots from `make sim`: docs/plots/ac_tt.png and
+docs/plots/eye_tt.png (schematic, tt).
+
+## How to build and check
+- Needs: ngspice 45, Icarus Verilog, Yosys (read_slang built in), OpenROAD-flow-scripts in
+  $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with requirements.txt, and
+  **`signoff`**, the project's sign-off tool: it runs the benches at every corner and holds each
+  figure to the specification. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
+  means that everything that failed is on signoff/pending.
+- Test command (what CI runs, `.ci/run`): **`make check`**. It builds the generated files, checks
+  that they equal what their generators make, runs pytest, the logic bench, prints
+  signoff/pending, and runs `signoff run` on every configuration in signoff/.
+- `make sim`: ac and prbs at tt, with their figures and the two plots.
+- One bench at one corner while designing: `signoff sim signoff/ruspeak.toml BENCH --corner tt`.
+
+## Layout of the repository
+cells/ (one block a file) · benches/ (plain ngspice decks; benches/prbs7_src.inc is generated by
+`python3 -m ruspeak.prbs`) · ruspeak/ (Python measurements: ac figures, loop margin, PRBS7 and
+eye, coil sizing, the closed-form peaked stage) · rtl/ tb/ flow/ (the logic, its Icarus bench, its
+synthesis to the kit's cells and its OpenROAD flow) · signoff/ (configuration, locked limits copy,
+pending) · tests/ (pytest, cases, planted faults) · docs/ (failures.md, review.md, plots).

@@ -1,0 +1,114 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix (or that it is still open, and where it is listed).
+Figures are from the schematic with estimated wire loads (no layout exists yet). Runs named
+`signoff sim signoff/ruspeak.toml BENCH --corner C` can be repeated from the project root;
+runs named "scratch" were made outside the project while sizing and are not kept.
+
+## The loaded gain cell (first measurement, reviews R1 and R2)
+
+`signoff sim signoff/ruspeak.toml cell --corner C`: gain cell 1 (3 mA, W 26 um, R 232 ohm,
+neutralised) driving gain cell 2, no coils, once from a fixed 100 uA and once from the bias
+tree's constant-gm output ib_g1.
+
+| corner | gain, fixed tail | gain, constant-gm master | own -3 dB, unpeaked | gain-bandwidth |
+|---|---|---|---|---|
+| tt | 6.42 dB | 6.46 dB | 8.94 GHz | 18.8 GHz |
+| ss_hot | 6.00 dB | 5.64 dB | 8.20 GHz | 15.7 GHz |
+| ss_hot_lowr | 4.63 dB | 4.97 dB | 9.42 GHz | 16.7 GHz |
+
+- The loaded stage's unpeaked gm/C (its gain-bandwidth) is 18.8 GHz at tt, inside the plan's 12 to
+  21 GHz estimate (R2), and too low for the plan's 5.5 dB, 18 GHz peaked stage (second review,
+  case 1). Before neutralisation a scratch run of four identical loaded stages gave 14.8 to
+  21.9 GHz over pair widths of 37 to 20 um at 3 mA; the narrow pairs left their tails at 0.17 V.
+- The constant-gm master recovers only 0.34 dB of the 1.8 dB lost at ss_hot_lowr, and does worse
+  than a fixed tail at ss_hot. R1's premise (gain set by a resistor ratio) does not hold for a beta
+  multiplier on L = 0.13 um devices: gm(M1) Rb measured 0.96 at tt, 0.87 at ss_hot_lowr and 0.90
+  at ss_hot (bias-tree block runs, scratch, K = 2 to 16 and M1 1 to 8 um all within 0.15 dB).
+  Open: listed as ruspeak:spec:gain.
+
+## Bandwidth: attempts on the signal path
+
+1. First cut, no neutralisation, 120 um driver pair (`ac` at tt): 38.9 dB, **4.04 GHz**, group
+   delay 17.8 ps. Cause: six peaked stages of about 12 GHz each (stage bandwidths 25.8, 10.1, 6.9,
+   5.6, 4.8, 4.1 GHz, cumulative). Fix: attempt 2.
+2. Scratch sweep of the pair density, the taper and cross-coupled neutralising cap_cmim (input to
+   the in-phase output), coils re-sized each time for m = 3.1 (ideal bias, tt). Neutralising cap
+   area scale 0 / 2 / 3 / 4 (times (2 um)^2 (W/26 um)): 3.79 / 5.25 / 6.66 / 7.94 GHz and group
+   delay 22.9 / 3.05 / 9.3 / 21.4 ps. Scale 3 taken: `ac` at tt 6.69 GHz, 37.4 dB. The feed-forward
+   through the caps flattens the magnitude past each stage's own -3 dB point; the price is a delay
+   that rises towards 5 GHz by about 2.5 ps a cell.
+3. Driver pair 120 um -> 80 um: gain cell 5's own bandwidth 9.4 -> 12.2 GHz, the driver's gain
+   -0.15 -> -1.6 dB (it only has 25 ohm to work into). Kept.
+4. Scale 3.3 (`ac`, all corners): 7.09 GHz at tt and 5.88 GHz at ss_hot, but group delay 14.0 ps
+   at tt and 16.2 ps at ss_hot. Rejected; scale 3 stays (5.58 GHz at ss_hot, listed as
+   ruspeak:spec:chain_bw_ss_hot).
+
+## Group delay against m (scratch, tt, neutralisation scale 3)
+m = 2.5 / 3.1 / 3.8 / 4.5 gave 7.95 / 6.38 / 5.39 / 4.89 GHz and 15.1 / 8.3 / 3.6 / 1.2 ps. With
+the neutralised cell the flattest delay is no longer at m = 3.1; m stays 3.1 (the technique), and
+the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
+
+## Headroom of the tails
+- What: at ss the cells' tails sat at 0.12 V with 25 uA/um, in triode: supply current fell from
+  41 mA (tt) to 37.8 mA (ss_hot_lowr) where the master asked for 11 % more. Cause: output common
+  mode vdd - I R / 2 near 0.85 V and pair Vgs near 0.7 V leave 0.15 V. Fix: tails at 10 uA/um
+  (twice the width); +2 dB at ss_hot. Still short of the gain row (listed).
+- What: the 30x tail mirror gave 33.8x. Cause: the diode was 2 um fingers against the tail's 10 um
+  fingers (narrow-width threshold shift). Fix: the diode is one 10 um finger, the ratio is the
+  finger count.
+- What: with matched fingers the cells ran 13 to 15 % under their design current (3.0 mA cell gave
+  2.6 mA; the driver 8.5 mA for 10). Cause: the tail's Vds (0.2 V) against the diode's 0.42 V; a
+  scratch mirror run gave 25.3x for 30x at 0.2 V with L = 0.3 um (26.8x at 0.5 um, 28.0x at 1 um).
+  Fix: finger counts 1.17 times the current ratio in the cells and the driver (term_in's tail sits
+  at 0.5 V and needs none). This holds at tt only; the ratio falls further at ss (listed with gain).
+
+## Offset loop
+- Loop gain T0 = 23.8 dB (T = 15.5), crossover 51 kHz, margin 93.7 deg at tt (`loop`); fL 47 kHz
+  at tt, 102 kHz at ff_cold (`ac`). No failure.
+
+## Benches
+- prbs: `{vdd}` inside `.control` is not substituted ("vector vdd is not available"); the power
+  is now the mean of v(vdd) i(vdd).
+- trim: a DC input to measure the limited swing was cancelled by the offset loop (the loop is DC
+  coupled by design); a square wave from `pulse` starting at -5 mV stored that level in the loop at
+  .op, so the two half-periods differed (0.30 V against -0.02 V): review R7 once more. Fix: a PWL
+  square wave that starts from zero differential.
+- offset: the gain under mismatch spreads 34.2 to 39.1 dB (300 samples); the worst offset of 300 is
+  0.68 mV, of the 30 judged 0.50 mV.
+
+## Measurement code (ruspeak/)
+- Group delay 6 % off at the sweep ends: np.gradient is one-sided first order there. Fix: derivative
+  of a cubic spline of phase against ln f.
+- Bandwidth read 0.2 to 0.4 % low: linear interpolation and a 3.000 dB level. Fix: half power
+  (3.0103 dB), crossing solved on a spline.
+- Eye width one phase step short: it measured first-to-last open phase. Fix: count open phases.
+- Coil sizing read node C 1.3 % low: the -3 dB point was relative to 1 GHz, where a single pole has
+  already fallen. Fix: ruspeak/coils.py refers each stage to 100 MHz.
+
+## Bias tree
+- Master 15 % low (64 uA for 75): M1 velocity-saturated at L = 0.13 um; Rb 12 -> 10.5 load units.
+- iref copy 5 to 8 % low at ss: the series enable switch dropped 0.12 to 0.17 V. Fix: self-cascoded
+  diode and cascoded copy with their gates at the iref pin; power-down through the cascode's gate.
+- PMOS mirror error 2.4 % at ss_cold: Vsd of outputs 0.42 V against the diode's 0.59 V. Fix: 4u/1u
+  unit instead of 2u/0.5u (under 1.3 %).
+- A scratch `.param ln` clashed with ngspice's log function: renamed.
+
+## Control logic and its flow
+- Yosys `check -assert` found every output undriven after abc: the kit cells had no pin directions.
+  Fix: `read_liberty -lib` first.
+- `insbuf` after `splitnets -ports` added 12 buffers. Fix: removed; gates2spice refuses port-to-port
+  wires instead.
+- Icarus 13 has no unpacked array parameters, and `$isunknown` on a concatenation returned 1 for
+  known values. Fix: a `case` function, and `(^{en, th}) === 1'bx`.
+- The kit's cell models give Icarus "sorry: ifnone with an edge-sensitive path": read with `-l`,
+  that message dropped.
+- ngspice gate bench counted -80 nV lows as errors: a low is now |v| < 0.1 vdd.
+- The environment sets PDK=sky130A and the kit's .spiceinit loads $PDK's OSDI files: scratch runs
+  export PDK=ihp-sg13g2 (signoff sets its own).
+- OpenROAD PDN-0185 with a 35 um core: the platform's grid needs about 54 um. Fix: 60 um core in a
+  95 um die.
+- KLayout DRC 15 errors, all chip-level density and window rules, which a 95 um block cannot meet;
+  fill clears two; the other 13 are reported apart from `violations` (flow/ctrl_flow.sh, stderr).
+- The route metric did not parse: the JSON is tab-indented and repeats the antenna keys. Fix: any
+  whitespace, last value.
