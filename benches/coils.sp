@@ -3,8 +3,15 @@ Ruspeak coil sizing bench: each stage unpeaked in the whole chain (review R3)
 * point n_k / n_(k-1) gives its whole node C = 1 / (2 pi R f3) with its real load. The loads'
 * R at this corner comes from copies of the load resistors, each fed from 1 V ac: g0..g5 = their
 * conductance (term_in, cells 1..5; sizes as in cells/term_in.spice and cells/gain_chain.spice).
-* python3 -m ruspeak.post coils prints per stage c<k>_ff, lfit<k>_nh (the coil for m = 3.1,
-* its own series R counted) and m<k>, the m that the coil in use sets on that node.
+* The coils in use (the global parameters lcoil0..5 of cells/ruspeak.spice) are written as the
+* real columns lc0..lc5. python3 -m ruspeak.post coils prints per stage c<k>_ff, lfit<k>_nh (the
+* coil for m = 3.1, its own series R counted) and m<k>, the m that the coil in use sets there.
+.csparam lc0v={lcoil0}
+.csparam lc1v={lcoil1}
+.csparam lc2v={lcoil2}
+.csparam lc3v={lcoil3}
+.csparam lc4v={lcoil4}
+.csparam lc5v={lcoil5}
 .include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
@@ -43,9 +50,16 @@ let g2 = i(vr2)
 let g3 = i(vr3)
 let g4 = i(vr4)
 let g5 = i(vr5)
+let one = mag(frequency) / mag(frequency)
+let lc0 = one * lc0v
+let lc1 = one * lc1v
+let lc2 = one * lc2v
+let lc3 = one * lc3v
+let lc4 = one * lc4v
+let lc5 = one * lc5v
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ac.txt vi n1 n2 n3 n4 n5 n6 g0 g1 g2 g3 g4 g5
+wrdata ac.txt vi n1 n2 n3 n4 n5 n6 g0 g1 g2 g3 g4 g5 lc0 lc1 lc2 lc3 lc4 lc5
 .endc
 .end

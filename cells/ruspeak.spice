@@ -10,8 +10,10 @@
 *   L = (R + Rcoil)^2 C / 3.1, C = 1 / (2 pi R f3) from the unpeaked stage's own -3 dB point
 *   measured in the whole chain at tt: benches/coils.sp prints C, the fitted L and the m that
 *   each coil below sets (3.08 to 3.14 at tt; the rows coil_m_min and coil_m_max hold it).
+* The coil values are global parameters so that the coil-sizing bench reads the values in use.
+.param lcoil0=0.300n lcoil1=1.459n lcoil2=1.288n lcoil3=0.986n lcoil4=0.734n lcoil5=0.635n
 .subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss
-+ l0=0.300n l1=1.459n l2=1.288n l3=0.986n l4=0.734n l5=0.635n lscale=1
++ l0={lcoil0} l1={lcoil1} l2={lcoil2} l3={lcoil3} l4={lcoil4} l5={lcoil5} lscale=1
 * logic: pd, trim -> en, th0..6 (gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells)
 xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
 * bias: constant-gm master for term_in and the cells, iref mirrors for driver and loop

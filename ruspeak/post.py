@@ -43,43 +43,37 @@ def _ac(folder):
     return figs, (f, h)
 
 
-def _coils(folder, l_list):
+def _coils(folder):
     """Unpeaked chain (coils near zero): node C per stage, the coil for m = 3.1 and the m that
     the coil in use sets. Stage 0 is n1/vi, stage k is n(k+1)/nk; each stage's load R is
-    1 / Re(g<k>) at the lowest frequency, from the bench's copies of the load resistors."""
-    d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vi"], ["vi"])
+    1 / Re(g<k>) at the lowest frequency, from the bench's copies of the load resistors; the
+    coil in use is the real column lc<k> (H), written by the bench from the product's netlist."""
+    d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vi", "lc0"], ["vi"])
     f = d["frequency"]
-    nodes = ["vi"] + [f"n{k}" for k in range(1, len(l_list) + 1)]
-    for n in nodes + [f"g{k}" for k in range(len(l_list))]:
+    n_st = 0
+    while f"lc{n_st}" in d:
+        n_st += 1
+    nodes = ["vi"] + [f"n{k}" for k in range(1, n_st + 1)]
+    for n in nodes + [f"g{k}" for k in range(n_st)]:
         if n not in d or not np.iscomplexobj(d[n]):
-            raise ValueError(f"ac.txt: no complex column {n} for {len(l_list)} stages")
-    r_list = []
-    for k in range(len(l_list)):
-        g = d[f"g{k}"][0].real
-        if not g > 0:
-            raise ValueError(f"ac.txt: g{k} is not a positive conductance")
-        r_list.append(1.0 / g)
+            raise ValueError(f"ac.txt: no complex column {n} for {n_st} stages")
     figs = []
-    for k, (r, l_used) in enumerate(zip(r_list, l_list)):
+    for k in range(n_st):
+        g = d[f"g{k}"][0].real
+        lc = d[f"lc{k}"]
+        if np.iscomplexobj(lc) or not g > 0 or not lc[0] > 0 or np.ptp(lc) != 0:
+            raise ValueError(f"ac.txt: g{k} must be a positive conductance and lc{k} one positive real value")
+        r, l_used = 1.0 / g, float(lc[0])
         h = d[nodes[k + 1]] / d[nodes[k]]
         c = lambda h=h, r=r: coils.node_c(f, h, r)
         figs += [(f"r{k}_ohm", lambda r=r: r),
                  (f"c{k}_ff", lambda c=c: c() * 1e15),
+                 (f"l{k}_nh", lambda l=l_used: l * 1e9),
                  (f"lfit{k}_nh", lambda c=c, r=r: coils.coil_for(r, c()) * 1e9),
-                 (f"m{k}", lambda c=c, r=r, l=l_used: coils.m_of(r, c(), l * 1e-9))]
+                 (f"m{k}", lambda c=c, r=r, l=l_used: coils.m_of(r, c(), l))]
     ms = [m for name, m in figs if name.startswith("m")]
     figs += [("m_min", lambda: min(m() for m in ms)), ("m_max", lambda: max(m() for m in ms))]
     return figs, None
-
-
-def _floats(text, what):
-    try:
-        vals = [float(x) for x in text.split(",")]
-    except ValueError:
-        raise ValueError(f"{what}: not a comma-separated list of numbers: {text!r}") from None
-    if not vals or any(v <= 0 for v in vals):
-        raise ValueError(f"{what}: values must be positive")
-    return vals
 
 
 def _loop(folder):
@@ -154,7 +148,6 @@ def _plot(mode, data, path):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
     ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils"])
-    ap.add_argument("--l", help="coils: coil in use at each stage, nH, comma-separated")
     ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
     args = ap.parse_args(argv)
@@ -164,11 +157,9 @@ def main(argv=None):
         return 2
     try:
         if args.mode == "coils":
-            if not args.l:
-                raise ValueError("coils needs --l")
             if args.plot:
                 raise ValueError("coils has no plot")
-            figs, data = _coils(folder, _floats(args.l, "--l"))
+            figs, data = _coils(folder)
         else:
             figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
     except (OSError, ValueError) as err:

@@ -44,8 +44,9 @@ def test_bad_inputs_raise():
         coils.node_c(F, np.ones_like(F, dtype=complex), 100.0)   # no -3 dB point
 
 
-def _write_chain(path, rs, cs):
-    """ac.txt of a chain of single-pole stages with loads rs and node capacitances cs."""
+def _write_chain(path, rs, cs, ls):
+    """ac.txt of a chain of single-pole stages with loads rs and node capacitances cs, and the
+    coils in use ls (H) as real columns lc<k>, as benches/coils.sp writes it."""
     h = np.ones_like(F, dtype=complex)
     cols = {"vi": h.copy()}
     for k, (r, c) in enumerate(zip(rs, cs), start=1):
@@ -53,8 +54,10 @@ def _write_chain(path, rs, cs):
         cols[f"n{k}"] = h.copy()
     for k, r in enumerate(rs):
         cols[f"g{k}"] = np.full_like(F, 1 / r, dtype=complex)
-    names = ["frequency"] + [n for n in cols for _ in (0, 1)]
-    rows = [[f] + [v for n in cols for v in (cols[n][i].real, cols[n][i].imag)] for i, f in enumerate(F)]
+    reals = {f"lc{k}": np.full_like(F, l) for k, l in enumerate(ls)}
+    names = ["frequency"] + [n for n in cols for _ in (0, 1)] + list(reals)
+    rows = [[f] + [v for n in cols for v in (cols[n][i].real, cols[n][i].imag)]
+            + [reals[n][i] for n in reals] for i, f in enumerate(F)]
     with open(path, "w") as fh:
         fh.write(" ".join(names) + "\n")
         for row in rows:
@@ -63,9 +66,9 @@ def _write_chain(path, rs, cs):
 
 def test_post_coils_prints_each_stage(tmp_path):
     rs, cs = [100.0, 232.0], [90e-15, 80e-15]
-    _write_chain(tmp_path / "ac.txt", rs, cs)
-    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
-                          "--l", "0.6,1.459"], capture_output=True, text=True)
+    _write_chain(tmp_path / "ac.txt", rs, cs, [0.6e-9, 1.459e-9])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
+                         capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
     figs = dict(line.split(" = ") for line in out.stdout.strip().splitlines())
     assert float(figs["r1_ohm"]) == pytest.approx(232, rel=1e-6)
@@ -79,18 +82,25 @@ def test_post_coils_prints_each_stage(tmp_path):
 
 
 def test_post_coils_fails_on_missing_stage(tmp_path):
-    _write_chain(tmp_path / "ac.txt", [100.0], [90e-15])
-    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
-                          "--l", "0.3,1.459"], capture_output=True, text=True)
+    _write_chain(tmp_path / "ac.txt", [100.0], [90e-15], [0.3e-9, 1.459e-9])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
+                         capture_output=True, text=True)
     assert out.returncode != 0
     assert "n2" in out.stderr
 
 
 def test_post_coils_worst_in_the_other_order(tmp_path):
-    _write_chain(tmp_path / "ac.txt", [100.0, 232.0], [90e-15, 80e-15])
-    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path),
-                          "--l", "0.3,2.9"], capture_output=True, text=True)
+    _write_chain(tmp_path / "ac.txt", [100.0, 232.0], [90e-15, 80e-15], [0.3e-9, 2.9e-9])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
+                         capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
     figs = {k: float(v) for k, v in (line.split(" = ") for line in out.stdout.strip().splitlines())}
     assert figs["m1"] < figs["m0"]
     assert figs["m_min"] == pytest.approx(figs["m1"]) and figs["m_max"] == pytest.approx(figs["m0"])
+
+
+def test_post_coils_fails_on_a_complex_or_missing_coil_column(tmp_path):
+    _write_chain(tmp_path / "ac.txt", [100.0], [90e-15], [])
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert out.returncode != 0 and "lc0" in out.stderr

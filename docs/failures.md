@@ -63,6 +63,14 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   Fix: finger counts 1.17 times the current ratio in the cells and the driver (term_in's tail sits
   at 0.5 V and needs none). This holds at tt only; the ratio falls further at ss (listed with gain).
 
+## Coil-sizing bench
+- What: the planted fault tests/faults/coil_next_input_only.patch (cell 1's coil sized on the next
+  input alone, 1.050 nH for 1.459) was not caught in the first CI run: coil_m_max stayed 3.141.
+  Cause: the bench's post took the coils in use from a list on its command line, not from the
+  netlist, so it judged the list and not the circuit. Fix: the coil values are global parameters
+  of cells/ruspeak.spice, which benches/coils.sp writes into its data (.csparam); the fault now
+  fails coil_m_max (`signoff run signoff/ruspeak.toml --only faults`: 2 of 2 caught).
+
 ## Offset loop
 - Loop gain T0 = 23.8 dB (T = 15.5), crossover 51 kHz, margin 93.7 deg at tt (`loop`); fL 47 kHz
   at tt, 102 kHz at ff_cold (`ac`). No failure.
