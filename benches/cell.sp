@@ -1,6 +1,7 @@
 Ruspeak loaded-cell bench: one gain cell driving its like, fixed tail against the master (R1, R2)
 * Gain cell 1 of the chain (3 mA: W 26 um, R 232 ohm, neutralised) driven in antiphase at the
-* chain's common mode (0.89 V, term_in's output) and loaded by a copy of gain cell 2, no coils.
+* gain cells' output common mode (0.89 V; 0.86 to 0.89 V at tt, term_in's 0.94 V) and loaded by
+* a copy of gain cell 2, no coils.
 * Copy A takes a fixed 100 uA from the bench into its diode; copy B takes ib_g1 of a bias_tree
 * at trim code 3. Figures: gain_fixed_db and gain_master_db (1 GHz), f3_ghz (copy B's own
 * unpeaked -3 dB point, relative to 100 MHz) and gbw_ghz (their product).

@@ -8,18 +8,23 @@
 * scaled with the tail current I (gain_chain gives the values and the node C behind each L).
 * Sizing rules (loaded-stage runs recorded in docs/failures.md):
 *   pair     L = 0.13 um (minimum, for fT); W = 8.7 um per mA of tail (about 58 uA/um per
-*            side at balance): the density that gave the best loaded gain-bandwidth (17.6 GHz
-*            unpeaked at 6.2 dB) before the tail ran out of headroom.
+*            side at balance): the highest density whose tail still kept about 0.2 V at tt
+*            (scratch sweep of 20 to 37 um at 3 mA: 21.9 to 14.8 GHz unpeaked, docs/failures.md);
+*            the `cell` bench gives 18.8 GHz loaded gain-bandwidth at tt.
 *   load     rppd w = 4 um (matched unit, same width in every cell and in the bias master),
-*            R = 696 ohm mA / I for about 6.3 dB a stage at gm/Id near 6.
-*   tail     L = 0.3 um for output resistance; 100 um per mA (10 uA/um) keeps Vdsat near
-*            0.1 V, since the tail node sits near 0.15 V at tt and 0.12 V at ss (40 um per mA
-*            left the tails in triode at ss: docs/failures.md).
-*   neutral  cap_cmim cns x cns from each input to the in-phase output cancels the pair's
-*            Cgd Miller part (about 6 to 15 fF by size); measured +4 % gain-bandwidth.
+*            R = 696 ohm mA / I: 6.5 dB for cell 1 in the `cell` bench at tt.
+*   tail     L = 0.3 um; 10 um fingers at 10 uA/um (the diode sits near 0.42 V, weak
+*            inversion) so the tail still conducts with its node at 0.19 to 0.23 V at tt and
+*            0.13 to 0.16 V at ss_hot_lowr (25 uA/um left it in triode at ss: docs/failures.md).
+*            Finger count 11.7 per mA (gain_chain): 10 per mA for the ratio, times 1.17 for the
+*            current a finger loses at the tail's 0.2 V against the diode's 0.42 V, at tt only.
+*   neutral  cap_cmim cns x cns (18 to 48 fF over the five cells) from each input to the
+*            in-phase output: about 2.8 Cgd, which cancels the whole Miller part, Cgd (1 + A),
+*            at A near 2, and feeds forward; the chain went from 4.04 to 6.66 GHz at tt (a larger
+*            cap buys more bandwidth but costs group delay: docs/failures.md).
 *   wire     cw: estimated wire load on each output, until the core is drawn and extracted.
 * Junction areas: sg13_lv_nmos computes as/ad/ps/pd from w and ng when they are not given.
-.subckt gain_cell inp inn outp outn lp ln ib vdd vss wp=26u ngp=8 rw=4u rl=3.3u wt=300u ngt=30 cw=10f cns=2u
+.subckt gain_cell inp inn outp outn lp ln ib vdd vss wp=26u ngp=8 rw=4u rl=3.3u wt=350u ngt=35 cw=10f cns=3.46u
 * loads: matched rppd, R = 260 ohm/sq * rl / rw + 2 x 35 ohm um / rw
 xrp lp outp vss rppd w={rw} l={rl} b=0
 xrn ln outn vss rppd w={rw} l={rl} b=0

@@ -10,11 +10,13 @@
 * termination: rppd 10 um wide for current and matching; 260 * 1.65 / 10 + 70 / 10 = 50 ohm
 xtp vdd inp vss rppd w=10u l=1.65u b=0
 xtn vdd inn vss rppd w=10u l=1.65u b=0
-* loads: rppd 4 um x 1.27 um = 100 ohm; 4 mA gives 6 dB with gm near 20 mS
+* loads: rppd 4 um x 1.27 um = 100 ohm; 4 mA gives 4.75 dB at tt (ac bench, n1 over the
+* pins; the plan's 5 dB, less the feedback pair's drain load)
 xrp lp outp vss rppd w=4u l={rl} b=0
 xrn ln outn vss rppd w=4u l={rl} b=0
 * input pair: W = 80 um, L = 0.13 um: 25 uA/um (gm/Id near 10) and W L = 10.4 um2 for
-* sigma(Vos) about 2 mV (review R9); Cin about 130 fF a side, under the 250 fF budget.
+* sigma(Vos) about 2 mV (review R9); Cin estimated near 130 fF a side, under the 250 fF
+* budget (S11 -18 dB at tt, -16.9 dB worst, in the ac bench).
 xm1 outn inp tail vss sg13_lv_nmos w={wp} l=0.13u ng={ngp}
 xm2 outp inn tail vss sg13_lv_nmos w={wp} l=0.13u ng={ngp}
 * tail: 40 fingers of the diode's 10 um / 0.3 um finger (10 uA/um): 4 mA at code 3; the tail node sits near

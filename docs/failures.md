@@ -52,16 +52,19 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
 ## Headroom of the tails
 - What: at ss the cells' tails sat at 0.12 V with 25 uA/um, in triode: supply current fell from
   41 mA (tt) to 37.8 mA (ss_hot_lowr) where the master asked for 11 % more. Cause: output common
-  mode vdd - I R / 2 near 0.85 V and pair Vgs near 0.7 V leave 0.15 V. Fix: tails at 10 uA/um
-  (twice the width); +2 dB at ss_hot. Still short of the gain row (listed).
+  mode vdd - I R / 2 near 0.85 V and pair Vgs near 0.7 V leave 0.15 V. Fix: tails at half the
+  density (12.5 uA/um, later 10 uA/um on matched fingers); +2 dB at ss_hot. Still short of the
+  gain row (listed).
 - What: the 30x tail mirror gave 33.8x. Cause: the diode was 2 um fingers against the tail's 10 um
   fingers (narrow-width threshold shift). Fix: the diode is one 10 um finger, the ratio is the
   finger count.
 - What: with matched fingers the cells ran 13 to 15 % under their design current (3.0 mA cell gave
   2.6 mA; the driver 8.5 mA for 10). Cause: the tail's Vds (0.2 V) against the diode's 0.42 V; a
   scratch mirror run gave 25.3x for 30x at 0.2 V with L = 0.3 um (26.8x at 0.5 um, 28.0x at 1 um).
-  Fix: finger counts 1.17 times the current ratio in the cells and the driver (term_in's tail sits
-  at 0.5 V and needs none). This holds at tt only; the ratio falls further at ss (listed with gain).
+  Fix (first cut, at the instances): finger counts 1.17 times the current ratio in the cells and
+  the driver (term_in's tail sits at 0.5 V and needs none). This holds at tt only; the ratio falls
+  further at ss (listed with gain). The mirror itself (a diode whose Vds follows the tail's) is
+  the fix at the right depth, and is left for the corners work.
 
 ## Coil-sizing bench
 - What: the planted fault tests/faults/coil_next_input_only.patch (cell 1's coil sized on the next
@@ -72,8 +75,9 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   fails coil_m_max (`signoff run signoff/ruspeak.toml --only faults`: 2 of 2 caught).
 
 ## Offset loop
-- Loop gain T0 = 23.8 dB (T = 15.5), crossover 51 kHz, margin 93.7 deg at tt (`loop`); fL 47 kHz
-  at tt, 102 kHz at ff_cold (`ac`). No failure.
+- Loop gain T0 = 22.5 dB (T = 13.3), crossover 44 kHz (`loop` at tt, signoff sim); margin
+  94.3 deg at tt, 92.5 deg worst, fL 47 kHz at tt and 102 kHz at ff_cold (CI's signoff run).
+  No failure.
 
 ## Benches
 - prbs: `{vdd}` inside `.control` is not substituted ("vector vdd is not available"); the power
