@@ -2,11 +2,12 @@
 #   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
 #   make check   what CI runs: build everything, pytest, then `signoff run` on each
 #                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
+#   make rules   LU.b and wide-metal spacing margins of the drawn core (GDS=path, RULES_CELL=top)
 SHELL  := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build gen-check test sim check signoff pending
+.PHONY: all deps build gen-check test sim check signoff pending rules
 all: build
 
 include flow/ctrl.mk
@@ -40,6 +41,13 @@ sim: build
 	$(PYTHON) -m ruspeak.post ac --dir build/signoff/ruspeak.sim.ac/spec/ac/tt --plot docs/plots/ac_tt.png > /dev/null
 	$(PYTHON) -m ruspeak.post prbs --dir build/signoff/ruspeak.sim.prbs/spec/prbs/tt --plot docs/plots/eye_tt.png > /dev/null
 	@echo "plots: docs/plots/ac_tt.png docs/plots/eye_tt.png"
+
+# own layout measurement: fails when it cannot measure or when any margin is negative
+GDS        ?= build/layout/gain_chain.gds
+RULES_CELL ?=
+rules:
+	@[ -n "$(PYTHON_EXE)" ] || { echo "rules: PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(GDS) $(if $(RULES_CELL),--cell $(RULES_CELL)) --fail-on-violation
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
