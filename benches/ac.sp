@@ -1,31 +1,62 @@
 Ruspeak ac bench: gain, bandwidth, peaking, group delay, low corner, S11
-* Source: 50 ohm a side, common mode vdd (the input's CML level), antiphase 0.5 V each side.
-* Figures come from python3 -m ruspeak.post ac, reading ac.txt:
-*   vo = output pins, vi = input pins (differential), ii = current into pin inp,
-*   n1..n6 = differential voltage after term_in and after each gain cell (stage bandwidths).
+* ==============================================================================
+* ac.sp  small-signal response of the whole chain
+* ==============================================================================
 .include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
+
+* source: 50 ohm a side at the input's common mode
 vsp sp 0 dc {vdd} ac 0.5 0
 vsn sn 0 dc {vdd} ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
+
 .control
-save v(outp) v(outn) v(inp) v(inn) v(sp) v(xdut.xr.a1p) v(xdut.xr.a1n) v(xdut.xr.xcore.n1p) v(xdut.xr.xcore.n1n) v(xdut.xr.xcore.n2p) v(xdut.xr.xcore.n2n) v(xdut.xr.xcore.n3p) v(xdut.xr.xcore.n3n) v(xdut.xr.xcore.n4p) v(xdut.xr.xcore.n4n) v(xdut.s6p) v(xdut.s6n)
-ac dec 40 10 40e9
-let vo = v(outp) - v(outn)
-let vi = v(inp) - v(inn)
-let ii = (v(sp) - v(inp)) / 50
-let n1 = v(xdut.xr.a1p) - v(xdut.xr.a1n)
-let n2 = v(xdut.xr.xcore.n1p) - v(xdut.xr.xcore.n1n)
-let n3 = v(xdut.xr.xcore.n2p) - v(xdut.xr.xcore.n2n)
-let n4 = v(xdut.xr.xcore.n3p) - v(xdut.xr.xcore.n3n)
-let n5 = v(xdut.xr.xcore.n4p) - v(xdut.xr.xcore.n4n)
-let n6 = v(xdut.s6p) - v(xdut.s6n)
+* tails at the operating point
+op
+let tail_min_v = 10
+foreach k 1 2 3 4 5 6 7 8 9
+  let vt = v(xdut.xr.xcore.xg{$k}.tail)
+  if vt < tail_min_v
+    let tail_min_v = vt
+  end
+end
+let tail_drv_v = v(xdut.xr.xdrv.tail)
+print tail_min_v tail_drv_v
+
+* response, then exactly the band edges 100 MHz and 5 GHz
+save v(outp) v(outn) v(inp) v(inn) v(sp) v(xdut.xr.n0p) v(xdut.xr.n0n) v(xdut.s9p) v(xdut.s9n)
++ v(xdut.xr.xcore.n1p) v(xdut.xr.xcore.n1n) v(xdut.xr.xcore.n2p) v(xdut.xr.xcore.n2n)
++ v(xdut.xr.xcore.n3p) v(xdut.xr.xcore.n3n) v(xdut.xr.xcore.n4p) v(xdut.xr.xcore.n4n)
++ v(xdut.xr.xcore.n5p) v(xdut.xr.xcore.n5n) v(xdut.xr.xcore.n6p) v(xdut.xr.xcore.n6n)
++ v(xdut.xr.xcore.n7p) v(xdut.xr.xcore.n7n) v(xdut.xr.xcore.n8p) v(xdut.xr.xcore.n8n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ac.txt vo vi ii n1 n2 n3 n4 n5 n6
+foreach run 1 2
+  if $run = 1
+    ac dec 40 10 40e9
+    set tag = main
+  else
+    ac lin 2 100e6 5e9
+    set tag = edges
+  end
+  let vo = v(outp) - v(outn)
+  let vi = v(inp) - v(inn)
+  let ii = (v(sp) - v(inp)) / 50
+  let n1 = v(xdut.xr.n0p) - v(xdut.xr.n0n)
+  let n2 = v(xdut.xr.xcore.n1p) - v(xdut.xr.xcore.n1n)
+  let n3 = v(xdut.xr.xcore.n2p) - v(xdut.xr.xcore.n2n)
+  let n4 = v(xdut.xr.xcore.n3p) - v(xdut.xr.xcore.n3n)
+  let n5 = v(xdut.xr.xcore.n4p) - v(xdut.xr.xcore.n4n)
+  let n6 = v(xdut.xr.xcore.n5p) - v(xdut.xr.xcore.n5n)
+  let n7 = v(xdut.xr.xcore.n6p) - v(xdut.xr.xcore.n6n)
+  let n8 = v(xdut.xr.xcore.n7p) - v(xdut.xr.xcore.n7n)
+  let n9 = v(xdut.xr.xcore.n8p) - v(xdut.xr.xcore.n8n)
+  let n10 = v(xdut.s9p) - v(xdut.s9n)
+  wrdata ac_{$tag}.txt vo vi ii n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
+end
 .endc
 .end

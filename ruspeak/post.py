@@ -26,8 +26,21 @@ def _columns(path, names, complex_names=()):
     return data
 
 
+def _with_edges(folder, names, complex_names):
+    """The main sweep (ac_main.txt) with the band-edge points of ac_edges.txt put in its place,
+    so that 100 MHz and 5 GHz are simulated points and not interpolated ones."""
+    main = _columns(os.path.join(folder, "ac_main.txt"), names, complex_names)
+    edges = _columns(os.path.join(folder, "ac_edges.txt"), names, complex_names)
+    if set(main) != set(edges):
+        raise ValueError("ac_main.txt and ac_edges.txt hold different columns")
+    f_main, f_edge = main["frequency"], edges["frequency"]
+    keep = np.all(np.abs(f_main[:, None] / f_edge[None, :] - 1) > 1e-9, axis=1)
+    order = np.argsort(np.concatenate([f_main[keep], f_edge]), kind="stable")
+    return {n: np.concatenate([main[n][keep], edges[n]])[order] for n in main}
+
+
 def _ac(folder):
-    d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
+    d = _with_edges(folder, ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
     f, h = d["frequency"], d["vo"] / d["vi"]
     figs = [("gain_db", lambda: measure.gain_db(f, h)),
             ("bw_ghz", lambda: measure.bw_ghz(f, h)),
@@ -45,25 +58,25 @@ def _ac(folder):
 
 def _coils(folder):
     """Unpeaked chain (coils near zero): node C per stage, the coil for m = 3.1 and the m that
-    the coil in use sets. Stage 0 is n1/vi, stage k is n(k+1)/nk; each stage's load R is
-    1 / Re(g<k>) at the lowest frequency, from the bench's copies of the load resistors; the
-    coil in use is the real column lc<k> (H), written by the bench from the product's netlist."""
+    the coil in use sets. Stage 0 is n1/vi, stage k is n(k+1)/nk; each stage's load R is the
+    real column rl<k> (ohm) that the bench measures at the operating point, and the coil in use
+    is the real column lc<k> (H), written by the bench from the product's netlist."""
     d = _columns(os.path.join(folder, "ac.txt"), ["frequency", "vi", "lc0"], ["vi"])
     f = d["frequency"]
     n_st = 0
     while f"lc{n_st}" in d:
         n_st += 1
     nodes = ["vi"] + [f"n{k}" for k in range(1, n_st + 1)]
-    for n in nodes + [f"g{k}" for k in range(n_st)]:
+    for n in nodes:
         if n not in d or not np.iscomplexobj(d[n]):
             raise ValueError(f"ac.txt: no complex column {n} for {n_st} stages")
     figs = []
     for k in range(n_st):
-        g = d[f"g{k}"][0].real
-        lc = d[f"lc{k}"]
-        if np.iscomplexobj(lc) or not g > 0 or not lc[0] > 0 or np.ptp(lc) != 0:
-            raise ValueError(f"ac.txt: g{k} must be a positive conductance and lc{k} one positive real value")
-        r, l_used = 1.0 / g, float(lc[0])
+        rl, lc = d.get(f"rl{k}"), d[f"lc{k}"]
+        for name, col in ((f"rl{k}", rl), (f"lc{k}", lc)):
+            if col is None or np.iscomplexobj(col) or not col[0] > 0 or np.ptp(col) != 0:
+                raise ValueError(f"ac.txt: {name} must be one positive real value")
+        r, l_used = float(rl[0]), float(lc[0])
         h = d[nodes[k + 1]] / d[nodes[k]]
         c = lambda h=h, r=r: coils.node_c(f, h, r)
         figs += [(f"r{k}_ohm", lambda r=r: r),
@@ -73,6 +86,33 @@ def _coils(folder):
                  (f"m{k}", lambda c=c, r=r, l=l_used: coils.m_of(r, c(), l))]
     ms = [m for name, m in figs if name.startswith("m")]
     figs += [("m_min", lambda: min(m() for m in ms)), ("m_max", lambda: max(m() for m in ms))]
+    return figs, None
+
+
+def _cell(folder):
+    """Loaded-cell study: per cell (p plain, a active feedback), density j and load drop r, the
+    unpeaked own -3 dB point at nominal tail current, and per tail scale k the 1 GHz gain, the
+    peaked own -3 dB point and the group-delay variation to 5 GHz."""
+    pat = re.compile(r"cell_([up])_(\d+)_(\d+)(?:_(\d+))?\.txt")
+    runs = [m for m in map(pat.fullmatch, sorted(os.listdir(folder))) if m]
+    if not any(m.group(1) == "u" for m in runs) or not any(m.group(1) == "p" for m in runs):
+        raise ValueError(f"{folder}: no cell_u_*.txt and cell_p_*.txt runs")
+    figs = []
+    for m in runs:
+        kind, j, r, k = m.groups()
+        if (kind == "u") == (k is not None):
+            raise ValueError(f"{m.group(0)}: unpeaked runs have no tail scale, peaked runs need one")
+        d = _columns(os.path.join(folder, m.group(0)), ["frequency", "hp", "ha"], ["hp", "ha"])
+        f = d["frequency"]
+        for cell in ("p", "a"):
+            h = d["h" + cell]
+            if kind == "u":
+                figs.append((f"f3u_{cell}_j{j}_r{r}_ghz", lambda f=f, h=h: coils.stage_f3(f, h) / 1e9))
+            else:
+                tag = f"{cell}_j{j}_r{r}_k{k}"
+                figs += [(f"gain_{tag}_db", lambda f=f, h=h: measure.gain_db(f, h)),
+                         (f"f3_{tag}_ghz", lambda f=f, h=h: measure.bw_ghz(f, h)),
+                         (f"gd_{tag}_ps", lambda f=f, h=h: measure.gd_var_ps(f, h))]
     return figs, None
 
 
@@ -89,12 +129,14 @@ def _loop(folder):
 
 
 def _prbs(folder):
-    d = _columns(os.path.join(folder, "prbs.txt"), ["time", "vo"])
-    if np.iscomplexobj(d["vo"]):
-        raise ValueError("prbs.txt: column vo is complex, a real vector is expected")
-    t, vo, seq = d["time"], d["vo"], prbs.bits()
+    d = _columns(os.path.join(folder, "prbs.txt"), ["time", "vo", "vi"])
+    for n in ("vo", "vi"):
+        if np.iscomplexobj(d[n]):
+            raise ValueError(f"prbs.txt: column {n} is complex, a real vector is expected")
+    t, vo, vi, seq = d["time"], d["vo"], d["vi"], prbs.bits()
     delay = eye.delay_ps(t, vo, seq) * 1e-12
-    return [("swing_mvppd", lambda: eye.swing_mvppd(t, vo, seq, delay)),
+    return [("vin_mvppd", lambda: eye.swing_mvppd(t, vi, seq, 0.0)),
+            ("swing_mvppd", lambda: eye.swing_mvppd(t, vo, seq, delay)),
             ("errors", lambda: eye.errors(t, vo, seq, delay)),
             ("eye_ui", lambda: eye.eye_ui(t, vo, seq, delay)),
             ("delay_ps", lambda: delay * 1e12)], (t, vo, delay)
@@ -147,7 +189,7 @@ def _plot(mode, data, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils"])
+    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils", "cell"])
     ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
     args = ap.parse_args(argv)
@@ -156,10 +198,10 @@ def main(argv=None):
         print("ruspeak.post: SIGNOFF_DIR is not set and no --dir given", file=sys.stderr)
         return 2
     try:
-        if args.mode == "coils":
+        if args.mode in ("coils", "cell"):
             if args.plot:
-                raise ValueError("coils has no plot")
-            figs, data = _coils(folder)
+                raise ValueError(f"{args.mode} has no plot")
+            figs, data = {"coils": _coils, "cell": _cell}[args.mode](folder)
         else:
             figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
     except (OSError, ValueError) as err:

@@ -20,7 +20,7 @@ N_JUDGE = 254
 N_TAIL = 2
 N_BITS = N_WARM + N_JUDGE + N_TAIL
 T_STOP = T_LEAD + N_BITS * T_BIT
-AMP_PP_SOURCE = 20e-3          # differential source EMF, peak-peak: 10 mVppd at the pins into 50 ohm
+AMP_PP_SOURCE = 19e-3          # differential source EMF, peak-peak: at most 10 mVppd at the pins at every corner
 
 
 def bits(n=N_BITS):

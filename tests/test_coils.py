@@ -45,16 +45,16 @@ def test_bad_inputs_raise():
 
 
 def _write_chain(path, rs, cs, ls):
-    """ac.txt of a chain of single-pole stages with loads rs and node capacitances cs, and the
-    coils in use ls (H) as real columns lc<k>, as benches/coils.sp writes it."""
+    """ac.txt of a chain of single-pole stages with loads rs and node capacitances cs, the loads
+    as real columns rl<k> (ohm) and the coils in use ls (H) as real columns lc<k>, as
+    benches/coils.sp writes it."""
     h = np.ones_like(F, dtype=complex)
     cols = {"vi": h.copy()}
     for k, (r, c) in enumerate(zip(rs, cs), start=1):
         h = h * 1.9 * _pole(F, 1 / (2 * math.pi * r * c))
         cols[f"n{k}"] = h.copy()
-    for k, r in enumerate(rs):
-        cols[f"g{k}"] = np.full_like(F, 1 / r, dtype=complex)
-    reals = {f"lc{k}": np.full_like(F, l) for k, l in enumerate(ls)}
+    reals = {f"rl{k}": np.full_like(F, r) for k, r in enumerate(rs)}
+    reals.update({f"lc{k}": np.full_like(F, l) for k, l in enumerate(ls)})
     names = ["frequency"] + [n for n in cols for _ in (0, 1)] + list(reals)
     rows = [[f] + [v for n in cols for v in (cols[n][i].real, cols[n][i].imag)]
             + [reals[n][i] for n in reals] for i, f in enumerate(F)]
@@ -104,3 +104,12 @@ def test_post_coils_fails_on_a_complex_or_missing_coil_column(tmp_path):
     out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
                          capture_output=True, text=True)
     assert out.returncode != 0 and "lc0" in out.stderr
+
+
+def test_post_coils_fails_without_a_load_column(tmp_path):
+    _write_chain(tmp_path / "ac.txt", [100.0, 232.0], [90e-15, 80e-15], [0.6e-9, 1.459e-9])
+    text = (tmp_path / "ac.txt").read_text().replace("rl1", "rx1", 1)
+    (tmp_path / "ac.txt").write_text(text)
+    out = subprocess.run([sys.executable, "-m", "ruspeak.post", "coils", "--dir", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert out.returncode != 0 and "rl1" in out.stderr

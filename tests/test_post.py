@@ -61,11 +61,16 @@ def write_ac(folder, garble=False):
     vi = 0.5 * zin(f) / (zin(f) + 100)               # 1 V differential source behind 100 ohm
     cols = [("vo", vi * chain(f)), ("vi", vi), ("ii", vi / zin(f)),
             ("n1", vi * 3 * pole(f, 20e9)), ("n2", vi * 9 * pole(f, 20e9) * pole(f, 15e9))]
-    write_table(folder / "ac.txt", ("frequency", f), cols)
+    write_table(folder / "ac_main.txt", ("frequency", f), cols)
+    fe = np.array([100e6, 5e9])
+    vie = 0.5 * zin(fe) / (zin(fe) + 100)
+    write_table(folder / "ac_edges.txt", ("frequency", fe),
+                [("vo", vie * chain(fe)), ("vi", vie), ("ii", vie / zin(fe)),
+                 ("n1", vie * 3 * pole(fe, 20e9)), ("n2", vie * 9 * pole(fe, 20e9) * pole(fe, 15e9))])
     if garble:
-        text = (folder / "ac.txt").read_text().splitlines()
+        text = (folder / "ac_main.txt").read_text().splitlines()
         text[40] = text[40].replace("e", "x", 1)
-        (folder / "ac.txt").write_text("\n".join(text) + "\n")
+        (folder / "ac_main.txt").write_text("\n".join(text) + "\n")
 
 
 def half_power(hf, lo, hi):
@@ -102,7 +107,32 @@ def test_ac_from_signoff_dir(tmp_path):
 def test_ac_garbled_fails(tmp_path):
     write_ac(tmp_path, garble=True)
     code, figs, err = post("ac", "--dir", str(tmp_path))
-    assert code != 0 and figs == {} and "ac.txt" in err
+    assert code != 0 and figs == {} and "ac_main.txt" in err
+
+
+def test_ac_edges_are_simulated_points(tmp_path):
+    from ruspeak.post import _with_edges
+    write_ac(tmp_path)
+    fe = np.array([100e6, 5e9])
+    marked = [("vo", np.array([7 + 0j, 9 + 0j])), ("vi", fe + 0j), ("ii", fe + 0j),
+              ("n1", fe + 0j), ("n2", fe + 0j)]
+    write_table(tmp_path / "ac_edges.txt", ("frequency", fe), marked)
+    d = _with_edges(str(tmp_path), ["frequency", "vo"], ["vo"])
+    assert np.all(np.diff(d["frequency"]) > 0)
+    at = {f: v for f, v in zip(d["frequency"], d["vo"])}
+    assert at[100e6] == 7 and at[5e9] == 9          # 100 MHz replaced the main sweep's own point
+    (tmp_path / "ac_edges.txt").unlink()
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "ac_edges.txt" in err
+
+
+def test_ac_edges_with_other_columns_fail(tmp_path):
+    write_ac(tmp_path)
+    fe = np.array([100e6, 5e9])
+    write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
+                [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j)])
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "different columns" in err
 
 
 def test_ac_missing_fails(tmp_path):
@@ -115,12 +145,17 @@ def test_no_folder_fails():
     assert code != 0 and figs == {} and "SIGNOFF_DIR" in err
 
 
+def write_plain(folder, f, make):
+    write_table(folder / "ac_main.txt", ("frequency", f), make(f))
+    fe = np.array([100e6, 5e9])
+    write_table(folder / "ac_edges.txt", ("frequency", fe), make(fe))
+
+
 def test_ac_unmeasurable_figure_not_printed(tmp_path):
     # no high-pass: fl_khz cannot be measured; the others print, the run fails
     f = 10 * 10 ** np.arange(0, np.log10(4e10) + 1e-9, 0.05)
-    vi = np.full(len(f), 0.5 + 0j)
-    write_table(tmp_path / "ac.txt", ("frequency", f),
-                [("vo", vi * 50 * pole(f, 7e9)), ("vi", vi), ("ii", vi / 100.5)])
+    write_plain(tmp_path, f, lambda f: [("vo", 0.5 * 50 * pole(f, 7e9)), ("vi", np.full(len(f), 0.5 + 0j)),
+                                        ("ii", np.full(len(f), 0.5 / 100.5 + 0j))])
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and "fl_khz" not in figs and "fl_khz" in err
     assert figs["bw_ghz"] == pytest.approx(np.sqrt(49 + 2), rel=1e-3)
@@ -128,9 +163,8 @@ def test_ac_unmeasurable_figure_not_printed(tmp_path):
 
 def test_ac_real_vo_fails(tmp_path):
     f = 10 * 10 ** np.arange(0, np.log10(4e10) + 1e-9, 0.05)
-    vi = np.full(len(f), 0.5 + 0j)
-    write_table(tmp_path / "ac.txt", ("frequency", f),
-                [("vo", np.abs(vi * 50 * pole(f, 7e9))), ("vi", vi), ("ii", vi / 100)])
+    write_plain(tmp_path, f, lambda f: [("vo", np.abs(0.5 * 50 * pole(f, 7e9))), ("vi", np.full(len(f), 0.5 + 0j)),
+                                        ("ii", np.full(len(f), 0.005 + 0j))])
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and figs == {}
 
@@ -162,21 +196,27 @@ def test_prbs(tmp_path):
     k = np.arange(-50, 51) * dt
     g = np.exp(-0.5 * (k / 10e-12) ** 2)
     v = np.convolve(v, g / g.sum(), mode="same")
-    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", v)])
+    vi = np.interp(t, tp, vp / 40, left=0.0)                 # 10 mVppd at the pins, no delay
+    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", v), ("vi", vi)])
     code, figs, err = post("prbs", "--dir", str(tmp_path), "--plot", str(tmp_path / "eye.png"))
     assert code == 0, err
-    assert list(figs) == ["swing_mvppd", "errors", "eye_ui", "delay_ps"]
+    assert list(figs) == ["vin_mvppd", "swing_mvppd", "errors", "eye_ui", "delay_ps"]
+    assert figs["vin_mvppd"] == pytest.approx(10, rel=1e-3)
     assert figs["swing_mvppd"] == pytest.approx(400, rel=1e-2)
     assert figs["errors"] == 0
     assert figs["delay_ps"] == pytest.approx(123, abs=2)
     assert 0.9 < figs["eye_ui"] <= 1.0
     assert (tmp_path / "eye.png").stat().st_size > 1000
     # inverted output: every judged bit wrong, still printed (it was measured), exit 0
-    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", -v)])
+    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", -v), ("vi", vi)])
     code, figs, err = post("prbs", "--dir", str(tmp_path))
     assert figs["errors"] == 254 and figs["eye_ui"] == 0
+    # the input column missing: fails, nothing printed
+    write_table(tmp_path / "prbs.txt", ("time", t), [("vo", v)])
+    code, figs, err = post("prbs", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "vi" in err
     # the record ends early: fails, nothing printed
     keep = t < prbs.T_LEAD + 100 * prbs.T_BIT
-    write_table(tmp_path / "prbs.txt", ("time", t[keep]), [("vo", v[keep])])
+    write_table(tmp_path / "prbs.txt", ("time", t[keep]), [("vo", v[keep]), ("vi", vi[keep])])
     code, figs, err = post("prbs", "--dir", str(tmp_path))
     assert code != 0 and figs == {}

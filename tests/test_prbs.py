@@ -77,7 +77,7 @@ def test_module_entry_writes_include():
 
 
 def test_include_runs_in_ngspice(tmp_path):
-    # the include file as ngspice reads it: the differential source carries the bits, 20 mVppd
+    # the include file as ngspice reads it: the differential source carries the bits, 19 mVppd
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     (tmp_path / "prbs7_src.inc").write_text("\n".join(prbs.pwl_lines()) + "\n")
@@ -90,4 +90,4 @@ def test_include_runs_in_ngspice(tmp_path):
     d = wrdata.read(tmp_path / "out.txt")
     t, vo, b = d["time"], d["vo"], prbs.bits()
     assert eye.errors(t, vo, b, 0.0) == 0
-    assert eye.swing_mvppd(t, vo, b, 0.0) == pytest.approx(20.0, rel=1e-6)
+    assert eye.swing_mvppd(t, vo, b, 0.0) == pytest.approx(19.0, rel=1e-6)
