@@ -1,32 +1,28 @@
-bias_tree block bench: operating point, trim codes, power-down current, start-up
-* signoff supplies the models, the temperature, the cells and the parameter vdd.
-* Every output is loaded with the using block's diode (sg13_lv_nmos 2u/0.3u) behind a 0 V ammeter.
-* iref is a 100 uA ideal current source from its own supply, so idd counts the vdd pin only.
-* Figures (uA, us): i_in_ua ... i_ofc_ua, idd_ua at code 3; trim0_ratio_min/max and
-* trim7_ratio_min/max (output over its code 3 value, every output); trim_step_min_pct (smallest
-* step of ib_g1 from code 0 to 7, percent of nominal: > 0 means monotonic); idd_off_ua (en = 0);
-* settle_ramp_us (supply ramp 0 -> vdd in 1 us, en tied to the supply), settle_en_us (en rises at
-* 1 us, supply up), settle_us the worse of the two: time after the event from which the vdd current
-* stays within 2 % of its final value (taken at 6 us); startup_ramp_err_pct and startup_en_err_pct
-* compare that final value with the operating point's idd_ua (a master stuck at zero shows there).
+bias_tree block bench: master, blend, trim, power-down and start-up
+* ==============================================================================
+* bias_tree.sp  bias block alone, outputs into their blocks' references
+* ==============================================================================
+* The @ device probes read the schematic: once the block is drawn, run with --schematic.
 
 .param t0=1 t1=1 t2=1 t3=0 t4=0 t5=0 t6=0
-* supply and enable waveforms: va = vdd at t = 0 (0 for the ramp), ea/eb = en at t = 0 / 1 us
+.param ni=5
+.param vs={vdd}
+* supply at t = 0 (share of vs), en at t = 0 and after 1 us (share of the supply)
 .param va=1 ea=1 eb=1
-.csparam vdd_c={vdd}
 
-vvdd vdd 0 dc {vdd} pwl(0 {vdd*va} 1u {vdd} 10 {vdd})
-vsupi supi 0 dc {vdd}
+* ---- supplies and controls -------------------------------------------------------
+vvdd vdd 0 dc {vs} pwl(0 {vs*va} 1u {vs} 10 {vs})
+vsupi supi 0 dc {vs}
 iiref supi iref dc 100u
-ven ens 0 dc {vdd} pwl(0 {vdd*ea*va} 1u {vdd*eb} 1.002u {vdd} 10 {vdd})
+ven ens 0 dc {vs*eb} pwl(0 {vs*va*ea} 1u {vs*ea} 1.002u {vs*eb} 10 {vs*eb})
 ren ens en 1k
-vth0 ts0 0 {vdd*t0}
-vth1 ts1 0 {vdd*t1}
-vth2 ts2 0 {vdd*t2}
-vth3 ts3 0 {vdd*t3}
-vth4 ts4 0 {vdd*t4}
-vth5 ts5 0 {vdd*t5}
-vth6 ts6 0 {vdd*t6}
+vth0 ts0 0 {vs*t0}
+vth1 ts1 0 {vs*t1}
+vth2 ts2 0 {vs*t2}
+vth3 ts3 0 {vs*t3}
+vth4 ts4 0 {vs*t4}
+vth5 ts5 0 {vs*t5}
+vth6 ts6 0 {vs*t6}
 rth0 ts0 th0 1k
 rth1 ts1 th1 1k
 rth2 ts2 th2 1k
@@ -35,58 +31,70 @@ rth4 ts4 th4 1k
 rth5 ts5 th5 1k
 rth6 ts6 th6 1k
 
-xdut iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_drv ib_ofc vdd 0 bias_tree
+xdut iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
++ ib_drv ib_ofc vdd 0 bias_tree ni={ni}
 
-* loads: the using blocks' diodes
+* ---- loads: one 10u/0.3u diode finger for term_in, driver and loop ---------------
 vm_in ib_in l_in 0
+vm_drv ib_drv l_drv 0
+vm_ofc ib_ofc l_ofc 0
+xd_in l_in l_in 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_drv l_drv l_drv 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_ofc l_ofc l_ofc 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+
+* ---- loads: the gain cells' reference, diode finger under a pair replica ----------
+* The replica's gate sits at the cells' input common mode, 0.89 V at 1.2 V.
+vcm cm 0 {vs-0.31}
 vm_g1 ib_g1 l_g1 0
 vm_g2 ib_g2 l_g2 0
 vm_g3 ib_g3 l_g3 0
 vm_g4 ib_g4 l_g4 0
 vm_g5 ib_g5 l_g5 0
-vm_drv ib_drv l_drv 0
-vm_ofc ib_ofc l_ofc 0
-xd_in l_in l_in 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_g1 l_g1 l_g1 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_g2 l_g2 l_g2 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_g3 l_g3 l_g3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_g4 l_g4 l_g4 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_g5 l_g5 l_g5 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_drv l_drv l_drv 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xd_ofc l_ofc l_ofc 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+vm_g6 ib_g6 l_g6 0
+vm_g7 ib_g7 l_g7 0
+vm_g8 ib_g8 l_g8 0
+xd_g1 s_g1 l_g1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g2 s_g2 l_g2 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g3 s_g3 l_g3 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g4 s_g4 l_g4 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g5 s_g5 l_g5 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g6 s_g6 l_g6 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g7 s_g7 l_g7 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g8 s_g8 l_g8 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xr_g1 l_g1 cm s_g1 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g2 l_g2 cm s_g2 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g3 l_g3 cm s_g3 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g4 l_g4 cm s_g4 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g5 l_g5 cm s_g5 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g6 l_g6 cm s_g6 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g7 l_g7 cm s_g7 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g8 l_g8 cm s_g8 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-* ---- operating point at code 3
+set outs = ( in g1 g2 g3 g4 g5 g6 g7 g8 drv ofc )
+
+* ---- operating point, code 3 -------------------------------------------------------
 op
-let i_in_ua = i(vm_in)*1e6
-let i_g1_ua = i(vm_g1)*1e6
-let i_g2_ua = i(vm_g2)*1e6
-let i_g3_ua = i(vm_g3)*1e6
-let i_g4_ua = i(vm_g4)*1e6
-let i_g5_ua = i(vm_g5)*1e6
-let i_drv_ua = i(vm_drv)*1e6
-let i_ofc_ua = i(vm_ofc)*1e6
+let i_master_ua = @n.xdut.xm1.nsg13_lv_nmos[ids]*1e6
+let i_master_m2_ua = @n.xdut.xm2.nsg13_lv_nmos[ids]*1e6
+let gm_id_m1 = @n.xdut.xm1.nsg13_lv_nmos[gm]/@n.xdut.xm1.nsg13_lv_nmos[ids]
+let i_rail_ua = @n.xdut.xmrb.nsg13_lv_pmos[ids]*1e6
 let idd_ua = -i(vvdd)*1e6
 let v_g1_load = v(ib_g1)
-let v_drv_load = v(ib_drv)
-print i_in_ua i_g1_ua i_g2_ua i_g3_ua i_g4_ua i_g5_ua i_drv_ua i_ofc_ua idd_ua v_g1_load v_drv_load
+let v_in_load = v(ib_in)
+let v_startup_mv = v(xdut.x)*1e3
+print i_master_ua i_master_m2_ua gm_id_m1 i_rail_ua idd_ua v_g1_load v_in_load v_startup_mv
 set iddop = $&idd_ua
-* code 3 currents kept in shell variables (vectors do not outlive their plot)
-set c3in = $&i_in_ua
-set c3g1 = $&i_g1_ua
-set c3g2 = $&i_g2_ua
-set c3g3 = $&i_g3_ua
-set c3g4 = $&i_g4_ua
-set c3g5 = $&i_g5_ua
-set c3drv = $&i_drv_ua
-set c3ofc = $&i_ofc_ua
 
-* ---- trim: codes 0 to 7; smallest step of ib_g1; every output over its code 3 value at 0 and 7
+* ---- trim codes 0 to 7: every output at 0, 3 and 7, smallest step of ib_g1 ------------
 set prev = 0
 set stepmin = 1000
+set l0 = ( )
+set l3 = ( )
+set l7 = ( )
 foreach code 0 1 2 3 4 5 6 7
   alterparam t0=0
   alterparam t1=0
@@ -120,36 +128,49 @@ foreach code 0 1 2 3 4 5 6 7
   op
   let cur = i(vm_g1)*1e6
   if $code > 0
-    let st = 100*(cur - $prev)/$c3g1
+    let st = cur - $prev
     if st < $stepmin
       set stepmin = $&st
     end
   end
   set prev = $&cur
-  if $code = 0 or $code = 7
-    let r = vector(8)
-    let r[0] = i(vm_in)*1e6/$c3in
-    let r[1] = i(vm_g1)*1e6/$c3g1
-    let r[2] = i(vm_g2)*1e6/$c3g2
-    let r[3] = i(vm_g3)*1e6/$c3g3
-    let r[4] = i(vm_g4)*1e6/$c3g4
-    let r[5] = i(vm_g5)*1e6/$c3g5
-    let r[6] = i(vm_drv)*1e6/$c3drv
-    let r[7] = i(vm_ofc)*1e6/$c3ofc
-    let rmin = vecmin(r)
-    let rmax = vecmax(r)
-    set rmin$code = $&rmin
-    set rmax$code = $&rmax
+  foreach o $outs
+    let c = i(vm_{$o})*1e6
+    if $code = 0
+      set l0 = ( $l0 $&c )
+    end
+    if $code = 3
+      set l3 = ( $l3 $&c )
+    end
+    if $code = 7
+      set l7 = ( $l7 $&c )
+    end
   end
 end
-let trim0_ratio_min = $rmin0
-let trim0_ratio_max = $rmax0
-let trim7_ratio_min = $rmin7
-let trim7_ratio_max = $rmax7
-let trim_step_min_pct = $stepmin
+let r0 = vector(11)
+let r7 = vector(11)
+let k = 0
+foreach o $outs
+  let kk = k + 1
+  set j = $&kk
+  let i_{$o}_c0_ua = $l0[$j]
+  let i_{$o}_c3_ua = $l3[$j]
+  let i_{$o}_c7_ua = $l7[$j]
+  print i_{$o}_c0_ua i_{$o}_c3_ua i_{$o}_c7_ua
+  let r0[k] = $l0[$j]/$l3[$j]
+  let r7[k] = $l7[$j]/$l3[$j]
+  let k = k + 1
+end
+let trim0_ratio_min = vecmin(r0)
+let trim0_ratio_max = vecmax(r0)
+let trim7_ratio_min = vecmin(r7)
+let trim7_ratio_max = vecmax(r7)
+* smallest step of ib_g1 over its code 3 current: 5 % per leg
+let trim_step_min_pct = 100*$stepmin/$l3[2]
 print trim0_ratio_min trim0_ratio_max trim7_ratio_min trim7_ratio_max trim_step_min_pct
 
-* ---- power-down: en = 0, code 3
+* ---- blend: rail current for 0, 5 and 10 iref units of 20 ---------------------------
+* The cell takes 1 to 19 iref units, so the rail for none is 20 master units as measured in xsm.
 alterparam t0=1
 alterparam t1=1
 alterparam t2=1
@@ -157,56 +178,97 @@ alterparam t3=0
 alterparam t4=0
 alterparam t5=0
 alterparam t6=0
-alterparam ea=0
+foreach share 5 10
+  alterparam ni=$share
+  reset
+  op
+  if $share = 5
+    let i_rail_s0_ua = @n.xdut.xsm.nsg13_lv_nmos[ids]*1e6*20/15
+    print i_rail_s0_ua
+  end
+  let i_rail_s{$share}_ua = @n.xdut.xmrb.nsg13_lv_pmos[ids]*1e6
+  let i_g1_s{$share}_ua = i(vm_g1)*1e6
+  print i_rail_s{$share}_ua i_g1_s{$share}_ua
+end
+alterparam ni=5
+
+* ---- power-down: en = 0 --------------------------------------------------------------
 alterparam eb=0
 reset
-alter ven dc=0
 op
 let idd_off_ua = -i(vvdd)*1e6
-print idd_off_ua
-alter ven dc=$&vdd_c
-
-* ---- start-up 1: supply ramps 0 -> vdd in 1 us, en tied to the supply
-alterparam va=0
-alterparam ea=1
+let i_off_max_ua = 0
+foreach o $outs
+  let c = abs(i(vm_$o))*1e6
+  if c > i_off_max_ua
+    let i_off_max_ua = c
+  end
+end
+print idd_off_ua i_off_max_ua
 alterparam eb=1
-reset
-save vvdd#branch
-tran 2n 6u
-let idd = -i(vvdd)
-let ifin = idd[length(idd)-1]
-let bad = abs(idd - ifin) gt (0.02*ifin)
-let tlast = vecmax(bad*time)
-let settle_ramp_us = (tlast - 1e-6)*1e6
-if settle_ramp_us < 0
-  let settle_ramp_us = 0
-end
-let idd_final_ramp_ua = ifin*1e6
-let startup_ramp_err_pct = 100*abs(idd_final_ramp_ua - $iddop)/$iddop
-print settle_ramp_us idd_final_ramp_ua startup_ramp_err_pct
-set s1 = $&settle_ramp_us
 
-* ---- start-up 2: supply up, en rises at 1 us
-alterparam va=1
-alterparam ea=0
-alterparam eb=0
-reset
-tran 2n 6u
-let idd = -i(vvdd)
-let ifin = idd[length(idd)-1]
-let bad = abs(idd - ifin) gt (0.02*ifin)
-let tlast = vecmax(bad*time)
-let settle_en_us = (tlast - 1e-6)*1e6
-if settle_en_us < 0
-  let settle_en_us = 0
+* ---- start-up from zero current at 1.14 V and 1.26 V --------------------------------
+* Ramp: the supply rises 0 -> vs in 1 us with en tied to it. Enable: the supply is up and
+* en rises at 1 us. The master's current at 8 us is compared with the operating point at the
+* same supply; settling is the last time the supply current is more than 2 % off its value at 8 us.
+set settle_worst = 0
+set err_worst = 0
+foreach sup 114 126
+  let vsup = $sup/100
+  alterparam vs=$&vsup
+  alterparam va=1
+  alterparam ea=1
+  reset
+  op
+  let im = @n.xdut.xm1.nsg13_lv_nmos[ids]
+  set imop = $&im
+  let id = -i(vvdd)
+  set idop = $&id
+  foreach case 1 2
+    if $case = 1
+      set name = ramp
+      alterparam va=0
+      alterparam ea=1
+    else
+      set name = en
+      alterparam va=1
+      alterparam ea=0
+    end
+    reset
+    save vvdd#branch @n.xdut.xm1.nsg13_lv_nmos[ids] xdut.x
+    tran 4n 8u
+    let idd = -i(vvdd)
+    let ifin = idd[length(idd)-1]
+    let imt = @n.xdut.xm1.nsg13_lv_nmos[ids]
+    let imfin = imt[length(imt)-1]
+    let bad = abs(idd - ifin) gt (0.02*ifin)
+    let tl = vecmax(bad*time)
+    let settle = (tl - 1e-6)*1e6
+    if settle < 0
+      let settle = 0
+    end
+    let err = 100*abs(imfin - $imop)/$imop
+    let errdd = 100*abs(ifin - $idop)/$idop
+    let xv = v(xdut.x)
+    let xfin = xv[length(xv)-1]*1e3
+    set tag = {$name}_{$sup}
+    let su_{$tag}_i_master_ua = imfin*1e6
+    let su_{$tag}_i_master_op_ua = $imop*1e6
+    let su_{$tag}_master_err_pct = err
+    let su_{$tag}_idd_err_pct = errdd
+    let su_{$tag}_settle_us = settle
+    let su_{$tag}_v_startup_mv = xfin
+    print su_{$tag}_i_master_ua su_{$tag}_i_master_op_ua su_{$tag}_master_err_pct su_{$tag}_idd_err_pct su_{$tag}_settle_us su_{$tag}_v_startup_mv
+    if settle > $settle_worst
+      set settle_worst = $&settle
+    end
+    if err > $err_worst
+      set err_worst = $&err
+    end
+  end
 end
-let idd_final_en_ua = ifin*1e6
-let startup_en_err_pct = 100*abs(idd_final_en_ua - $iddop)/$iddop
-print settle_en_us idd_final_en_ua startup_en_err_pct
-let settle_us = settle_en_us
-if $s1 > settle_en_us
-  let settle_us = $s1
-end
-print settle_us
+let settle_us = $settle_worst
+let startup_master_err_pct = $err_worst
+print settle_us startup_master_err_pct
 .endc
 .end

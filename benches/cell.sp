@@ -15,9 +15,9 @@ iba vdd iba 100u
 xa ip in ap an vdd vdd iba vdd 0 gain_cell wp=26u ngp=8 rl=3.3u wt=350u ngt=35 cns=3.46u
 xla ap an a2p a2n vdd vdd ibla vdd 0 gain_cell wp=30u ngp=10 rl=2.79u wt=410u ngt=41 cns=3.72u
 ibla vdd ibla 100u
-* copy B: the constant-gm master's output ib_g1 (other outputs into their blocks' diodes)
+* copy B: the master's blended output ib_g1 (other outputs into their blocks' diodes)
 iiref vdd iref 100u
-xbias iref vdd vdd vdd vdd 0 0 0 0 o1 ibb o3 o4 o5 o6 o7 o8 vdd 0 bias_tree
+xbias iref vdd vdd vdd vdd 0 0 0 0 o1 ibb o3 o4 o5 o6 o7 o8 o9 o10 o11 vdd 0 bias_tree
 xd1 o1 o1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd3 o3 o3 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd4 o4 o4 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
@@ -25,6 +25,9 @@ xd5 o5 o5 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd6 o6 o6 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd7 o7 o7 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd8 o8 o8 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd9 o9 o9 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd10 o10 o10 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd11 o11 o11 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xb ip in bp bn vdd vdd ibb vdd 0 gain_cell wp=26u ngp=8 rl=3.3u wt=350u ngt=35 cns=3.46u
 xlb bp bn b2p b2n vdd vdd iblb vdd 0 gain_cell wp=30u ngp=10 rl=2.79u wt=410u ngt=41 cns=3.72u
 iblb vdd iblb 100u

@@ -16,8 +16,14 @@
 + l0={lcoil0} l1={lcoil1} l2={lcoil2} l3={lcoil3} l4={lcoil4} l5={lcoil5} lscale=1
 * logic: pd, trim -> en, th0..6 (gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells)
 xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
-* bias: constant-gm master for term_in and the cells, iref mirrors for driver and loop
-xbias iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_drv ib_ofc vdd vss bias_tree
+* bias: weak-inversion master blended with iref for term_in and the cells, iref mirrors for
+* driver and loop
+xbias iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
++ ib_drv ib_ofc vdd vss bias_tree
+* ib_g6 to ib_g8 wait for cells 6 to 8: each into one 10 um / 0.3 um diode finger
+xdg6 ib_g6 ib_g6 vss vss sg13_lv_nmos w=10u l=0.3u ng=1
+xdg7 ib_g7 ib_g7 vss vss sg13_lv_nmos w=10u l=0.3u ng=1
+xdg8 ib_g8 ib_g8 vss vss sg13_lv_nmos w=10u l=0.3u ng=1
 * input termination and first stage (4 mA): node R 100 ohm, C 92 fF -> 0.300 nH
 xin inp inn a1p a1n l0p l0n ib_in vdd vss term_in
 xl0p vdd l0p coil l={l0*lscale}

@@ -105,7 +105,31 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
 - PMOS mirror error 2.4 % at ss_cold: Vsd of outputs 0.42 V against the diode's 0.59 V. Fix: 4u/1u
   unit instead of 2u/0.5u (under 1.3 %).
 - A scratch `.param ln` clashed with ngspice's log function: renamed.
-
+- What: the constant-gm master moved the current the wrong way at the slow corners (0.88, 1.11 and
+  0.70 of its tt current at ss_hot, ss_hot_lowr and ss_cold, 1.13 at ff_cold; scratch .op of the
+  old cell). Cause: a beta multiplier on velocity-saturated L = 0.13 um devices holds no
+  resistor-set constant. Fix: a beta multiplier in weak inversion (xm1 60 um / 2 um at 2 uA,
+  K = 8, rb of rppd), I = n (kT/q) ln 8 / rb.
+- What: the weak-inversion master ran 11 % above its cascoded form and rose 3.2 % from 1.14 V to
+  1.26 V (scratch, tt). Cause: xm2's drain followed vdd (about 0.55 V of Vds against xm1's 0.15 V)
+  and DIBL lowered its threshold. Fix: cascode xm2c, gate at gm; 0.5 % over the supply range
+  (block bench, every corner).
+- What: the share copies into rail pb read 2.5 % high at tt and 6 % at ff_cold (NMOS 2u/2u units).
+  Cause: the copies' drains at pb (0.6 to 0.78 V) against their diode's Vgs (0.4 to 0.52 V). Fix:
+  1u/3u units, self-cascoded diode and copies; within 0.5 %.
+- What: PMOS mirror error 2.6 % at ff_cold with 4u/1u units. Cause: copies at 0.8 V of Vsd against
+  the diode's 0.48 V. Fix: 4u/2u units everywhere (rails, bases, trim legs); within 1 %.
+- What: xm1 of 40 um / 2 um gave gm/Id 23.3 /V at ss_hot_lowr. Fix: 60 um; 24.1 /V there.
+- What: an iref share of zero, written as `.if (ni > 0)` around xsi, gave a device with no finger
+  under signoff. Cause: signoff drops `.if` and `.endif` lines from a cell. Fix: ni runs from 1 to
+  19; the block bench takes the rail for no share as 20 master units measured in xsm (within 0.05 %
+  of a scratch run with xsi removed).
+- Open: the rail cannot meet the gain cells' corner profile. With 5 iref units of 20 it is 1.056,
+  1.244, 0.742 and 0.903 of tt at ss_hot, ss_hot_lowr, ss_cold and ff_cold; ss_cold needs 0.95.
+  A Vgs/R branch (scratch) lifts ss_cold only at the cost of ss_hot.
+- What: at ss_hot_lowr, code 7 gives the gain cells 1.192 of code 3, not 1.2. Cause: their
+  reference input rises to about 0.62 V at 148 uA, leaving the output PMOS 0.52 V of Vsd against
+  the rail diode's 0.65 V. Open, under 1 %.
 ## Control logic and its flow
 - Yosys `check -assert` found every output undriven after abc: the kit cells had no pin directions.
   Fix: `read_liberty -lib` first.
