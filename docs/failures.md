@@ -41,8 +41,9 @@ tree's constant-gm output ib_g1.
 3. Driver pair 120 um -> 80 um: gain cell 5's own bandwidth 9.4 -> 12.2 GHz, the driver's gain
    -0.15 -> -1.6 dB (it only has 25 ohm to work into). Kept.
 4. Scale 3.3 (`ac`, all corners): 7.09 GHz at tt and 5.88 GHz at ss_hot, but group delay 14.0 ps
-   at tt and 16.2 ps at ss_hot. Rejected; scale 3 stays (5.58 GHz at ss_hot, listed as
-   ruspeak:spec:chain_bw_ss_hot).
+   at tt and 16.2 ps at ss_hot. Rejected; scale 3 stays (5.58 GHz at ss_hot, then listed as
+   ruspeak:spec:chain_bw_ss_hot). With the tail reference at the tail's depth the row is met:
+   5.95 GHz at ss_hot with the constant-gm master, 6.01 GHz with the weak-inversion master (`ac`).
 
 ## Group delay against m (scratch, tt, neutralisation scale 3)
 m = 2.5 / 3.1 / 3.8 / 4.5 gave 7.95 / 6.38 / 5.39 / 4.89 GHz and 15.1 / 8.3 / 3.6 / 1.2 ps. With
@@ -126,7 +127,9 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   of a scratch run with xsi removed).
 - Open: the rail cannot meet the gain cells' corner profile. With 5 iref units of 20 it is 1.056,
   1.244, 0.742 and 0.903 of tt at ss_hot, ss_hot_lowr, ss_cold and ff_cold; ss_cold needs 0.95.
-  A Vgs/R branch (scratch) lifts ss_cold only at the cost of ss_hot.
+  A Vgs/R branch (scratch) lifts ss_cold only at the cost of ss_hot. At the top level (`ac`) more
+  rail current does not buy gain at 85 C: 0, 5 and 10 iref units give 31.11, 31.65 and 32.10 dB
+  at ss_hot and 25.33, 26.63 and 27.37 dB at ss_hot_lowr, but 35.67, 37.83 and 39.35 dB at ss_cold.
 - What: at ss_hot_lowr, code 7 gives the gain cells 1.192 of code 3, not 1.2. Cause: their
   reference input rises to about 0.62 V at 148 uA, leaving the output PMOS 0.52 V of Vsd against
   the rail diode's 0.65 V. Open, under 1 %.

@@ -18,7 +18,7 @@ or the whole `signoff run signoff/ruspeak.toml`; all on the schematic with wire 
 | R10 the logic's slack would time nothing | `flow` (flow/ctrl.sdc: virtual clock, 2 ns input and output delays, 5 % derate); the script fails if fewer than 8 outputs are timed | done here: 25 input-output pairs, 8 endpoints timed at both corners |
 | R11 trim codes 0 and 7 never run | `trim` at tt: supply current, gain and limited swing at codes 0, 3, 7; row trim_monotonic | done here: codes 0 / 3 / 7 give 35.3 / 39.4 / 43.4 mA, 32.1 / 36.0 / 39.2 dB and 339 / 464 / 584 mVppd (500 MHz square wave, 10 mVppd) |
 | R12 the driver's on-device near triode at ss_cold | `prbs` prints vds_drv_min (lowest output-to-tail voltage of the driver) at every corner | printed here: 0.51 V at ss_cold (its corner), 0.61 to 0.78 V elsewhere; at ss_cold 341 mVppd and 0 errors. The review's trim-7 case at ss_cold is not run (the trim bench runs at tt) |
-| second review, case 1: the cells need more gain-bandwidth | `ac` at ss_hot and the own row chain_bw_ss_hot (>= 5.6 GHz at ss_hot) | the case held for the plan's cell (4.04 GHz at tt before neutralisation); the neutralised cell gives 5.58 GHz at ss_hot: **still open**, listed in signoff/pending; the named fallback (active feedback) is not built |
+| second review, case 1: the cells need more gain-bandwidth | `ac` at ss_hot and the own row chain_bw_ss_hot (>= 5.6 GHz at ss_hot) | the case held for the plan's cell (4.04 GHz at tt before neutralisation); the neutralised cell gave 5.58 GHz at ss_hot; with the tail reference at the tail's depth and the weak-inversion master it gives 6.01 GHz (`signoff run --only spec`), so the row is met; the named fallback (active feedback) is not built |
 
 ## Second review, the cases as they held for the plan
 1. The plan's cell (5.5 dB, 18 GHz peaked) needs a loaded gm/C near 21.6 GHz; the loaded cell gives
