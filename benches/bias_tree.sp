@@ -31,7 +31,7 @@ rth4 ts4 th4 1k
 rth5 ts5 th5 1k
 rth6 ts6 th6 1k
 
-xdut iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+xdut iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9
 + ib_drv ib_ofc vdd 0 bias_tree ni={ni}
 
 * ---- loads: one 10u/0.3u diode finger for term_in, driver and loop ---------------
@@ -53,6 +53,7 @@ vm_g5 ib_g5 l_g5 0
 vm_g6 ib_g6 l_g6 0
 vm_g7 ib_g7 l_g7 0
 vm_g8 ib_g8 l_g8 0
+vm_g9 ib_g9 l_g9 0
 xd_g1 s_g1 l_g1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd_g2 s_g2 l_g2 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd_g3 s_g3 l_g3 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
@@ -61,6 +62,7 @@ xd_g5 s_g5 l_g5 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd_g6 s_g6 l_g6 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd_g7 s_g7 l_g7 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xd_g8 s_g8 l_g8 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
+xd_g9 s_g9 l_g9 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xr_g1 l_g1 cm s_g1 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 xr_g2 l_g2 cm s_g2 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 xr_g3 l_g3 cm s_g3 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
@@ -69,12 +71,13 @@ xr_g5 l_g5 cm s_g5 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 xr_g6 l_g6 cm s_g6 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 xr_g7 l_g7 cm s_g7 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 xr_g8 l_g8 cm s_g8 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
+xr_g9 l_g9 cm s_g9 0 sg13_lv_nmos w=2.2u l=0.13u ng=1
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-set outs = ( in g1 g2 g3 g4 g5 g6 g7 g8 drv ofc )
+set outs = ( in g1 g2 g3 g4 g5 g6 g7 g8 g9 drv ofc )
 
 * ---- operating point, code 3 -------------------------------------------------------
 op

@@ -1,50 +1,126 @@
-Ruspeak loaded-cell bench: one gain cell driving its like, fixed tail against the master (R1, R2)
-* Gain cell 1 of the chain (3 mA: W 26 um, R 232 ohm, neutralised) driven in antiphase at the
-* gain cells' output common mode (0.89 V; 0.86 to 0.89 V at tt, term_in's 0.94 V) and loaded by
-* a copy of gain cell 2, no coils.
-* Copy A takes a fixed 100 uA from the bench into its diode; copy B takes ib_g1 of a bias_tree
-* at trim code 3. Figures: gain_fixed_db and gain_master_db (1 GHz), f3_ghz (copy B's own
-* unpeaked -3 dB point, relative to 100 MHz) and gbw_ghz (their product).
+Ruspeak cell study: one loaded gain cell, plain and with active feedback
+* ==============================================================================
+* cell.sp  loaded-cell study over density, load drop and tail current
+* ==============================================================================
 .include sg13g2_stdcell.spice
+
+* ---- study point ---------------------------------------------------------------
+* cur tail current (A), jd pair density per side at balance (A/m), vr load drop at balance (V),
+* kt tail current scale, cnf neutralising cap per pair width (F/m), fbr feedback share
+.param cur=3m jd=45 vr=0.28 kt=1 cnf=0.65n fbr=0.05 lc=1p lca=1p
+
+* ---- sizes from the study point ------------------------------------------------
+.param wp={cur/(2*jd)} ngp={max(2, nint(wp/3.3u))}
+.param rpl={vr/(cur/2)} rlp={(rpl - 17.5)/260*4u}
+.param raf={vr/(cur*(1 + fbr)/2)} rla={(raf - 17.5)/260*4u}
+.param ngt={nint(cur/100u)} wt={ngt*10u} wr={wp*100u/(cur/2)}
+.param cns={sqrt(cnf*wp/1.5m)} wf={fbr*wp} wft={fbr*cur/10}
+
 vdd vdd 0 {vdd}
-vcm cm 0 0.89
-vip ip cm dc 0 ac 0.5 0
-vin in cm dc 0 ac 0.5 180
-* copy A: fixed 100 uA
-iba vdd iba 100u
-xa ip in ap an vdd vdd iba vdd 0 gain_cell wp=26u ngp=8 rl=3.3u wt=350u ngt=35 cns=3.46u
-xla ap an a2p a2n vdd vdd ibla vdd 0 gain_cell wp=30u ngp=10 rl=2.79u wt=410u ngt=41 cns=3.72u
-ibla vdd ibla 100u
-* copy B: the master's blended output ib_g1 (other outputs into their blocks' diodes)
-iiref vdd iref 100u
-xbias iref vdd vdd vdd vdd 0 0 0 0 o1 ibb o3 o4 o5 o6 o7 o8 o9 o10 o11 vdd 0 bias_tree
-xd1 o1 o1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd3 o3 o3 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd4 o4 o4 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd5 o5 o5 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd6 o6 o6 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd7 o7 o7 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd8 o8 o8 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd9 o9 o9 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd10 o10 o10 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xd11 o11 o11 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
-xb ip in bp bn vdd vdd ibb vdd 0 gain_cell wp=26u ngp=8 rl=3.3u wt=350u ngt=35 cns=3.46u
-xlb bp bn b2p b2n vdd vdd iblb vdd 0 gain_cell wp=30u ngp=10 rl=2.79u wt=410u ngt=41 cns=3.72u
-iblb vdd iblb 100u
+vcm cm 0 {vdd - vr}
+vip ip cm dc 0 ac 0.5
+vin in cm dc 0 ac -0.5
+
+* plain cell: driver, cell under test, load
+i1a vdd b1a {100u*kt}
+i1b vdd b1b {100u*kt}
+i1c vdd b1c {100u*kt}
+x1a ip in a1p a1n l1ap l1an b1a vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
+x1b a1p a1n o1p o1n l1bp l1bn b1b vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
+x1c o1p o1n q1p q1n l1cp l1cn b1c vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
+xl1ap vdd l1ap coil l={lc}
+xl1an vdd l1an coil l={lc}
+xl1bp vdd l1bp coil l={lc}
+xl1bn vdd l1bn coil l={lc}
+xl1cp vdd l1cp coil l={lc}
+xl1cn vdd l1cn coil l={lc}
+
+* active-feedback cell: driver, cell under test, load
+i2a vdd b2a {100u*kt}
+i2b vdd b2b {100u*kt}
+i2c vdd b2c {100u*kt}
+x2a ip in a2p a2n l2ap l2an b2a vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+x2b a2p a2n o2p o2n l2bp l2bn b2b vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+x2c o2p o2n q2p q2n l2cp l2cn b2c vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+xl2ap vdd l2ap coil l={lca}
+xl2an vdd l2an coil l={lca}
+xl2bp vdd l2bp coil l={lca}
+xl2bn vdd l2bn coil l={lca}
+xl2cp vdd l2cp coil l={lca}
+xl2cn vdd l2cn coil l={lca}
+
+* load resistors at this corner
+vr1 r1 0 dc 1
+xr1 r1 r1x 0 rppd w=4u l={rlp} b=0
+vr1x r1x 0 0
+xr2 r1 r2x 0 rppd w=4u l={rla} b=0
+vr2x r2x 0 0
+
+.option method=gear reltol=1e-4
+
 .control
-save v(ap) v(an) v(bp) v(bn) v(ip) v(in)
-ac dec 40 1e8 1e11
-let ha = (v(ap) - v(an)) / (v(ip) - v(in))
-let hb = (v(bp) - v(bn)) / (v(ip) - v(in))
-let ga = db(ha)
-let gb = db(hb)
-meas ac gain_fixed_db find ga at=1e9
-meas ac gain_master_db find gb at=1e9
-meas ac g100m find gb at=1e8
-let th = g100m - 3.0103
-meas ac f3 when gb=th fall=1
-let f3_ghz = f3 / 1e9
-let gbw_ghz = f3_ghz * 10^(gain_master_db / 20)
-print f3_ghz gbw_ghz
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+foreach jv 45 58
+  foreach rv 35 28 22
+    * unpeaked, nominal tail: each cell's whole node C, then its coil for m = 3.1
+    alterparam jd=$jv
+    alterparam vr=0.$rv
+    alterparam kt=1
+    alterparam lc=1p
+    alterparam lca=1p
+    reset
+    op
+    let rp = 1/i(vr1x)
+    let ra = 1/i(vr2x)
+    set rpv = $&rp
+    set rav = $&ra
+    ac dec 40 1e8 1e11
+    let hp = (v(o1p) - v(o1n))/(v(a1p) - v(a1n))
+    let ha = (v(o2p) - v(o2n))/(v(a2p) - v(a2n))
+    wrdata cell_u_{$jv}_{$rv}.txt hp ha
+    let gp = db(hp)
+    let ga = db(ha)
+    meas ac gp0 find gp at=1e8
+    meas ac ga0 find ga at=1e8
+    let thp = gp0 - 3.0103
+    let tha = ga0 - 3.0103
+    meas ac f3p when gp=thp fall=1
+    meas ac f3a when ga=tha fall=1
+    let rp = $rpv
+    let ra = $rav
+    let cp = 1/(2*pi*rp*f3p)
+    let ca = 1/(2*pi*ra*f3a)
+    let lp = rp*rp*cp/3.1
+    let la = ra*ra*ca/3.1
+    repeat 30
+      let lp = (rp + 2*pi*5e9*lp/8)^2*cp/3.1
+      let la = (ra + 2*pi*5e9*la/8)^2*ca/3.1
+    end
+    let lp_nh = lp*1e9
+    let la_nh = la*1e9
+    echo "coil_p_j{$jv}_r{$rv}_nh = $&lp_nh"
+    echo "coil_a_j{$jv}_r{$rv}_nh = $&la_nh"
+    alterparam lc=$&lp
+    alterparam lca=$&la
+
+    * peaked, tail current from 0.6 to 1.6 of nominal
+    foreach kv 6 8 10 12 14 16
+      let kk = $kv/10
+      alterparam kt=$&kk
+      reset
+      op
+      let tvp = v(x1b.tail)
+      let tva = v(x2b.tail)
+      echo "tailv_p_j{$jv}_r{$rv}_k{$kv} = $&tvp"
+      echo "tailv_a_j{$jv}_r{$rv}_k{$kv} = $&tva"
+      ac dec 40 1e8 1e11
+      let hp = (v(o1p) - v(o1n))/(v(a1p) - v(a1n))
+      let ha = (v(o2p) - v(o2n))/(v(a2p) - v(a2n))
+      wrdata cell_p_{$jv}_{$rv}_{$kv}.txt hp ha
+    end
+  end
+end
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias_tree.spice  weak-inversion master, iref blend, trim, power-down
 * ==============================================================================
 .subckt bias_tree iref en th0 th1 th2 th3 th4 th5 th6
-+ ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_drv ib_ofc vdd vss
++ ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 ib_drv ib_ofc vdd vss
 + ni=5
 * ni is the iref share of rail pb, in 5 uA units of its 20, from 1 to 19. For no iref share,
 * delete xsi and xsic and set ni=0: signoff drops .if lines from a cell, and a device with no
@@ -188,6 +188,17 @@ xl3_g8 ib_g8 pb thb3 vdd trim_leg
 xl4_g8 ib_g8 pb thb4 vdd trim_leg
 xl5_g8 ib_g8 pb thb5 vdd trim_leg
 xl6_g8 ib_g8 pb thb6 vdd trim_leg
+
+* ib_g9
+xb_g9 d_g9 pb vdd vdd sg13_lv_pmos w=68u l=2u ng=17
+xsb_g9 ib_g9 enb d_g9 vdd sg13_lv_pmos w=34u l=0.13u ng=17
+xl0_g9 ib_g9 pb thb0 vdd trim_leg
+xl1_g9 ib_g9 pb thb1 vdd trim_leg
+xl2_g9 ib_g9 pb thb2 vdd trim_leg
+xl3_g9 ib_g9 pb thb3 vdd trim_leg
+xl4_g9 ib_g9 pb thb4 vdd trim_leg
+xl5_g9 ib_g9 pb thb5 vdd trim_leg
+xl6_g9 ib_g9 pb thb6 vdd trim_leg
 
 * ib_drv
 xb_drv d_drv pi vdd vdd sg13_lv_pmos w=68u l=2u ng=17

@@ -16,7 +16,6 @@ xmt tail ib vss vss sg13_lv_nmos w=900u l=0.3u ng=90       ; 90 fingers of the r
 
 * reference at the tail's depth
 xmd rs ib vss vss sg13_lv_nmos w=10u l=0.3u ng=1
-xmr ib cm rs vss sg13_lv_nmos w=2.22u l=0.13u ng=1        ; 1.25 x 80 um / 45: source level with the tail
-xsp inp cm vss rhigh w=0.5u l=7.35u b=0                   ; input common mode, 20 kohm a side
-xsn inn cm vss rhigh w=0.5u l=7.35u b=0
+xr1 ib inp rs vss sg13_lv_nmos w=1.25u l=0.13u ng=1        ; 1.4 x 80 um 100 uA / 9 mA: narrow, so wider for the pair's Vgs
+xr2 ib inn rs vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 .ends out_driver

@@ -1,14 +1,14 @@
 * ==============================================================================
 * term_in.spice  50 ohm input termination and first stage
 * ==============================================================================
-.subckt term_in inp inn outp outn lp ln ib vdd vss wp=100u ngp=20 rl=1.99u
+.subckt term_in inp inn outp outn lp ln ib vdd vss wp=100u ngp=20 rl=1.92u
 
 * termination
 xtp vdd inp vss rppd w=10u l=1.65u b=0      ; 260 * 1.65 / 10 + 7 = 50 ohm, common mode at vdd
 xtn vdd inn vss rppd w=10u l=1.65u b=0
 
 * loads
-xrp lp outp vss rppd w=4u l={rl} b=0        ; 147 ohm: 0.25 V drop with the offset loop's 0.2 mA a side
+xrp lp outp vss rppd w=4u l={rl} b=0        ; 142 ohm: 0.25 V drop with the loop's and cell 1's feedback current
 xrn ln outn vss rppd w=4u l={rl} b=0
 
 * input pair
