@@ -1,4 +1,5 @@
 # Ruspeak: build, simulate and check.
+#   make layout  the drawn core: build/layout/gain_chain.gds (signoff/gain_chain.toml reads it)
 #   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
 #   make check   what CI runs: build everything, pytest, then `signoff run` on each
 #                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
@@ -6,7 +7,7 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build gen-check test sim check signoff pending
+.PHONY: all deps build gen-check test sim check signoff pending layout layout-plot
 all: build
 
 include flow/ctrl.mk
@@ -19,6 +20,20 @@ benches/prbs7_src.inc: ruspeak/prbs.py
 	$(PYTHON) -m ruspeak.prbs > $@.tmp && mv $@.tmp $@
 
 build: cells/ctrl.spice benches/prbs7_src.inc
+
+# the drawn core: Magic draws gain_chain from the kit's generators, then KLayout adds the
+# resistor layers that Magic's GDS lacks
+MAGICRC := $(CTRL_PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gain_chain.gds
+
+build/layout/gain_chain.gds: layout/gain_chain.tcl layout/resistor_layers.py
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_chain.tcl < /dev/null > build/layout.log 2>&1
+	klayout -b -r layout/resistor_layers.py -rd gds=$@
+
+layout-plot: build/layout/gain_chain.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=docs/plots/gain_chain_layout.png
 
 # the committed generated files must be what their generators make now
 gen-check:
@@ -44,7 +59,7 @@ sim: build
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-signoff:
+signoff: layout
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

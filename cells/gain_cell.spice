@@ -2,7 +2,7 @@
 * gain_cell.spice  shunt-peaked NMOS CML gain stage
 * ==============================================================================
 .subckt gain_cell inp inn outp outn lp ln ib vdd vss
-+ wp=33u ngp=10 rl=2.19u wt=300u ngt=30 wr=2.2u cns=3.7u cw=10f
++ wp=33u ngp=10 rl=2.19u wt=300u ngt=30 wr=2.2u cns=3.7u
 
 * loads
 xrp lp outp vss rppd w=4u l={rl} b=0       ; 4 um matched unit in every cell, R = 260 rl / 4u + 17.5
@@ -26,8 +26,4 @@ xsn inn cm vss rhigh w=0.5u l=7.35u b=0
 * Miller neutralisation
 xcnp inp outp cap_cmim w={cns} l={cns}
 xcnn inn outn cap_cmim w={cns} l={cns}
-
-* wire estimate
-xcwp outp vss cparasitic c={cw}
-xcwn outn vss cparasitic c={cw}
 .ends gain_cell

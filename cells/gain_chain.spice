@@ -7,6 +7,7 @@
 * neutralising cap side growing with sqrt(W). The peaking coil of each cell is sized in
 * ruspeak.spice on the whole node C measured in the chain (own drain and Cgd, next input with
 * its Miller part, rppd, coil port, wire estimate).
+.include gain_cell.spice
 .subckt gain_chain inp inn outp outn l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n ib1 ib2 ib3 ib4 ib5 vdd vss
 * cell 1: 3 mA, W 26 um (8 x 3.25 um), R = 232 ohm (rl 3.3 um), tail 35 fingers
 xg1 inp inn n1p n1n l1p l1n ib1 vdd vss gain_cell wp=26u ngp=8 rl=3.3u wt=350u ngt=35 cns=3.46u

@@ -8,7 +8,8 @@ m = R^2 C / L = 3.1, the maximally flat group-delay value, on every peaked node'
 
 State: first cut on transistors (schematic with estimated wire loads). The whole chain with its
 logic amplifies a 10 Gb/s PRBS7 at every corner with no error; the corners still miss gain, group
-delay and swing (below, and signoff/pending). Nothing is drawn yet.
+delay and swing (below, and signoff/pending). The core, gain_chain, has a first-cut layout that
+is clean in DRC and LVS; the rows below have not been run on it yet.
 
 ## Block diagram
 ```
@@ -39,9 +40,10 @@ delay and swing (below, and signoff/pending). Nothing is drawn yet.
 ## Results
 Run: `signoff run signoff/ruspeak.toml` as `make check` runs it in CI (`.ci/run` on a clean clone,
 2026-12-25); its table is build/signoff/ruspeak/spec/table.md and its figures per corner are in
-build/signoff/ruspeak/spec/values.csv. View: **schematic** with estimated wire loads
-for every transistor row (no layout is drawn, so nothing is extracted); logic rows from Icarus and
-the kit's OpenROAD flow. Trim code 3 everywhere.
+build/signoff/ruspeak/spec/values.csv. View: **schematic** with estimated wire loads of 10 fF a
+node for every transistor row (nothing extracted); logic rows from Icarus and the kit's OpenROAD
+flow. Trim code 3 everywhere. The estimates have since left cells/gain_cell.spice, ahead of the
+extracted core, and the table has not been run again without them.
 
 | row | limit | tt | worst (corner) | state |
 |---|---|---|---|---|
@@ -72,15 +74,54 @@ bandwidth 6.66 GHz (target 7.5: missed), group delay 9.98 ps (target 4: missed),
 (target 450: met), power 48.0 mW (target 52: met). Plots from `make sim`: docs/plots/ac_tt.png and
 docs/plots/eye_tt.png (schematic, tt).
 
+## Drawn core
+layout/gain_chain.tcl draws gain_chain in Magic from the kit's device generators; the table at its
+top holds one row of sizes a cell, and a row added there adds a cell. In each cell the input pair
+is one interdigitated row: fingers in pairs around shared drains in ABBA order, tail diffusions
+between them and a dummy tied to the tail at each end. The p side (inp and outp with their gate
+bus, neutralising cap_cmim and rppd load) lies above the pair's axis and the n side is its mirror
+image, so both are routed alike. The rhigh common-mode resistors stand left of the pair, the loads
+right of it with each coil port on a TopMetal2 pad. The tail mirror lies below in three rows of
+10 um / 0.3 um fingers with dummies at every block end and xmd at the centre of the middle row;
+xmr sits above that row. Substrate ties cross the chain at the top, between the tail rows and on
+the vss rail; a scratch KLayout check found every N+ area within 14 um of one (the project's own
+check of LU.b is not written yet). The cells abut, each output wire meeting
+the next cell's input wire. Plot: docs/plots/gain_chain_layout.png (`make layout-plot`).
+
+Magic's GDS leaves EXTBlock off rppd and rhigh and nSD off rhigh, so layout/resistor_layers.py adds
+them before signoff reads build/layout/gain_chain.gds. signoff/gain_chain.toml checks the core alone:
+no DRC violation in the kit's main and extra decks, LVS matches (55 devices and 21 ports after
+parallel fingers are merged and dummies dropped), and 1322 fF of wiring in all. The extracted
+wiring on the signal nodes is listed below; the n side lies within 1 % of the p side.
+
+| node | n1 | n2 | n3 | n4 | out | inp |
+|---|---|---|---|---|---|---|
+| wiring, p side (fF) | 16.8 | 18.6 | 22.0 | 26.6 | 18.7 | 6.1 |
+
+The own row chain_alone_bw (bench benches/chain_alone.sp: the chain alone from 50 ohm at vdd -
+0.25 V, 100 uA into each ib pin, the product's coils, 150 fF a side) needs 5.5 GHz. Its figures on
+the extracted core and on the schematic are these:
+
+| corner | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| extracted (GHz) | 5.67 | 4.80 | 6.97 | 4.91 | 6.47 |
+| schematic, no wire estimate (GHz) | 8.65 | 7.34 | 10.38 | 7.45 | 9.58 |
+| gain, extracted (dB) | 36.4 | 32.3 | 27.4 | 37.0 | 37.6 |
+
+The row misses at ss_hot and ss_cold and is listed in signoff/pending; the coils are still sized
+for the schematic (docs/failures.md, "Drawn core").
+
 ## How to build and check
-- Needs: ngspice 45, Icarus Verilog, Yosys (read_slang built in), OpenROAD-flow-scripts in
-  $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with requirements.txt, and
+- Needs: ngspice 45, Icarus Verilog, Yosys (read_slang built in), Magic, KLayout,
+  OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with requirements.txt, and
   **`signoff`**, the project's sign-off tool: it runs the benches at every corner and holds each
   figure to the specification. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
   means that everything that failed is on signoff/pending.
 - Test command (what CI runs, `.ci/run`): **`make check`**. It builds the generated files, checks
   that they equal what their generators make, runs pytest, the logic bench, prints
   signoff/pending, and runs `signoff run` on every configuration in signoff/.
+- `make layout`: the drawn core, build/layout/gain_chain.gds, which signoff/gain_chain.toml reads;
+  `make check` builds it before `signoff run`. Magic and KLayout are needed for it.
 - `make sim`: ac and prbs at tt, with their figures and the two plots.
 - One bench at one corner while designing: `signoff sim signoff/ruspeak.toml BENCH --corner tt`.
   Benches with no row of their own, which `signoff run` leaves out and `signoff sim` runs: `cell`
@@ -91,5 +132,6 @@ docs/plots/eye_tt.png (schematic, tt).
 cells/ (one block a file) · benches/ (plain ngspice decks; benches/prbs7_src.inc is generated by
 `python3 -m ruspeak.prbs`) · ruspeak/ (Python measurements: ac figures, loop margin, PRBS7 and
 eye, coil sizing, the closed-form peaked stage) · rtl/ tb/ flow/ (the logic, its Icarus bench, its
-synthesis to the kit's cells and its OpenROAD flow) · signoff/ (configuration, locked limits copy,
-pending) · tests/ (pytest, cases, planted faults) · docs/ (failures.md, review.md, plots).
+synthesis to the kit's cells and its OpenROAD flow) · layout/ (the core in Magic Tcl, the resistor
+layers, the plot) · signoff/ (configurations, locked limits copy, pending) · tests/ (pytest, cases,
+planted faults) · docs/ (failures.md, review.md, plots).

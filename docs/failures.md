@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry: what failed, its cause, its fix (or that it is still open, and where it is listed).
-Figures are from the schematic with estimated wire loads (no layout exists yet). Runs named
+Figures are from the schematic with estimated wire loads unless an entry names the extracted
+layout (signoff/gain_chain.toml, after `make layout`). Runs named
 `signoff sim signoff/ruspeak.toml BENCH --corner C` can be repeated from the project root;
 runs named "scratch" were made outside the project while sizing and are not kept.
 
@@ -124,3 +125,27 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   fill clears two; the other 13 are reported apart from `violations` (flow/ctrl_flow.sh, stderr).
 - The route metric did not parse: the JSON is tab-indented and repeats the antenna keys. Fix: any
   whitespace, last value.
+
+## Drawn core (first cut)
+- What: the first draw gave 24 to 42 fF of wiring on the inter-stage nodes (n1p to n4p) and 36 fF
+  on the chain's output, against the 10 fF estimate. Cause: the tail mirror as one row made the
+  cells 37 to 77 um wide for a signal path of about 30 um, so the inter-stage wires ran up to 47 um;
+  and Metal2 stripes over every source and drain of the pair coupled each drain to its tail
+  neighbours (10.6 fF on cell 1's output alone). Fix: the tail in three rows with xmd at the centre
+  of the middle one, the pair's sources and drains on Metal1 with their buses on Metal2 and 70 %
+  contact coverage: 16.8, 18.6, 22.0 and 26.6 fF on n1 to n4 and 18.7 fF on the output. About
+  5 to 12 fF of each is still drain-to-source coupling inside the pair, to the tail node.
+- What: the extracted chain alone (own row chain_alone_bw, 5.5 GHz) gives 5.67 GHz at tt and 4.80
+  and 4.91 GHz at ss_hot and ss_cold, against 8.65, 7.34 and 7.45 GHz on the schematic.
+  Cause: the wiring above, on nodes whose coils are sized for the schematic, and the neutralised
+  cells' sensitivity to gate-drain capacitance. Scratch runs on the extracted netlist at tt: with
+  every wiring capacitor removed it gives 7.52 GHz; the extracted netlist lists each finger as a
+  device of its own with pre_layout=0, and merging the fingers back into ng devices (same W and
+  junction areas, wiring kept) gives 10.4 GHz. The kit's model divides its outer fringe parameter
+  by ng (cfrw = 2e-16 / ng), and a half pair of cell 1 as eight fingers has 14.4 fF of
+  gate-drain capacitance, as one ng = 8 device 9.7 fF, and on the schematic (pre_layout=1) 13.8
+  fF; Magic extracts 0.3 fF between a pair's gate and drain wiring, so the merged figure leaves
+  out the fringe that pre_layout=0 expects from the extraction, and the finger-by-finger netlist
+  is the closer one. Open: the coils (and the neutralising caps) are to be re-sized on the
+  extracted C; listed as gain_chain:spec:chain_alone_bw.
+
