@@ -34,7 +34,7 @@ build/layout/gain_chain.gds: layout/gain_chain.tcl layout/resistor_layers.py
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
 
 layout-plot: build/layout/gain_chain.gds
-	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=docs/plots/gain_chain_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/gain_chain_layout.png
 
 # the committed generated files must be what their generators make now
 gen-check:
@@ -52,10 +52,10 @@ test:
 sim: build
 	signoff sim signoff/ruspeak.toml ac --corner tt
 	signoff sim signoff/ruspeak.toml prbs --corner tt
-	@mkdir -p docs/plots
-	$(PYTHON) -m ruspeak.post ac --dir build/signoff/ruspeak.sim.ac/spec/ac/tt --plot docs/plots/ac_tt.png > /dev/null
-	$(PYTHON) -m ruspeak.post prbs --dir build/signoff/ruspeak.sim.prbs/spec/prbs/tt --plot docs/plots/eye_tt.png > /dev/null
-	@echo "plots: docs/plots/ac_tt.png docs/plots/eye_tt.png"
+	@mkdir -p doc/plots
+	$(PYTHON) -m ruspeak.post ac --dir build/signoff/ruspeak.sim.ac/spec/ac/tt --plot doc/plots/ac_tt.png > /dev/null
+	$(PYTHON) -m ruspeak.post prbs --dir build/signoff/ruspeak.sim.prbs/spec/prbs/tt --plot doc/plots/eye_tt.png > /dev/null
+	@echo "plots: doc/plots/ac_tt.png doc/plots/eye_tt.png"
 
 # own layout measurement: fails when it cannot measure or when any margin is negative
 GDS        ?= build/layout/gain_chain.gds

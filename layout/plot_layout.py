@@ -1,7 +1,7 @@
 # ==============================================================================
 # plot_layout.py  PNG of the drawn chain
 # ==============================================================================
-# Usage: klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gain_chain.gds -rd png=docs/plots/gain_chain_layout.png
+# Usage: klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gain_chain.gds -rd png=doc/plots/gain_chain_layout.png
 import pya
 
 # layer colours: diffusion and poly, then the metals from Metal1 to TopMetal2

@@ -72,8 +72,8 @@ extracted core, and the table has not been run again without them.
 
 Against the plan's targets at tt on the schematic: gain 36.0 dB (target 37: missed by 1 dB),
 bandwidth 6.66 GHz (target 7.5: missed), group delay 9.98 ps (target 4: missed), swing 461 mVppd
-(target 450: met), power 48.0 mW (target 52: met). Plots from `make sim`: docs/plots/ac_tt.png and
-docs/plots/eye_tt.png (schematic, tt).
+(target 450: met), power 48.0 mW (target 52: met). Plots from `make sim`: doc/plots/ac_tt.png and
+doc/plots/eye_tt.png (schematic, tt).
 
 ## Drawn core
 layout/gain_chain.tcl draws gain_chain in Magic from the kit's device generators; the table at its
@@ -87,7 +87,7 @@ right of it with each coil port on a TopMetal2 pad. The tail mirror lies below i
 xmr sits above that row. Substrate ties cross the chain at the top, between the tail rows and on
 the vss rail; a scratch KLayout check found every N+ area within 14 um of one (the project's own
 check of LU.b is not written yet). The cells abut, each output wire meeting
-the next cell's input wire. Plot: docs/plots/gain_chain_layout.png (`make layout-plot`).
+the next cell's input wire. Plot: doc/plots/gain_chain_layout.png (`make layout-plot`).
 
 Magic's GDS leaves EXTBlock off rppd and rhigh and nSD off rhigh, so layout/resistor_layers.py adds
 them before signoff reads build/layout/gain_chain.gds. signoff/gain_chain.toml checks the core alone:
@@ -110,7 +110,7 @@ the extracted core and on the schematic are these:
 | gain, extracted (dB) | 36.4 | 32.3 | 27.4 | 37.0 | 37.6 |
 
 The row misses at ss_hot and ss_cold and is listed in signoff/pending; the coils are still sized
-for the schematic (docs/failures.md, "Drawn core").
+for the schematic (doc/failures.md, "Drawn core").
 
 ## How to build and check
 - Needs: ngspice 45, Icarus Verilog, Yosys (read_slang built in), Magic, KLayout,
@@ -126,7 +126,7 @@ for the schematic (docs/failures.md, "Drawn core").
 - `make sim`: ac and prbs at tt, with their figures and the two plots.
 - `make rules` (GDS=path, default build/layout/gain_chain.gds): the project's own margins of LU.b
   and the wide-metal spacing rules on a layout, by layout/rules.py with $PYTHON_EXE
-  (docs/layout_rules.md). It fails when it cannot measure or a margin is negative; it is not yet
+  (doc/layout_rules.md). It fails when it cannot measure or a margin is negative; it is not yet
   part of `make check`.
 - One bench at one corner while designing: `signoff sim signoff/ruspeak.toml BENCH --corner tt`.
   Benches with no row of their own, which `signoff run` leaves out and `signoff sim` runs: `cell`
@@ -141,7 +141,7 @@ cells/ (one block a file) · benches/ (plain ngspice decks; benches/prbs7_src.in
 eye, coil sizing, the closed-form peaked stage) · rtl/ tb/ flow/ (the logic, its Icarus bench, its
 synthesis to the kit's cells and its OpenROAD flow) · layout/ (the layout rules measurement) ·
 signoff/ (configuration, locked limits copy, pending) · tests/ (pytest, cases, planted faults) ·
-docs/ (failures.md, review.md, layout_rules.md, plots).
+doc/ (failures.md, review.md, layout_rules.md, plots).
 synthesis to the kit's cells and its OpenROAD flow) · layout/ (the core in Magic Tcl, the resistor
 layers, the plot) · signoff/ (configurations, locked limits copy, pending) · tests/ (pytest, cases,
-planted faults) · docs/ (failures.md, review.md, plots).
+planted faults) · doc/ (failures.md, review.md, plots).

@@ -6,8 +6,8 @@ or the whole `signoff run signoff/ruspeak.toml`; all on the schematic with wire 
 
 | finding | shown by | state |
 |---|---|---|
-| R1 gain and swing collapse at ss_hot_lowr with fixed tails | bench `cell` (one loaded cell, fixed tail against the constant-gm master, tt / ss_hot / ss_hot_lowr), then `ac` and `prbs` at every corner, `startup` | run here; **the finding stands**: the master recovers 0.34 dB of 1.8 dB a stage at ss_hot_lowr and loses 0.4 dB at ss_hot (docs/failures.md); gain 24.95 dB and swing 163 mVppd at ss_hot_lowr, pending. The master's start-up is shown: `startup` 0.19 us worst |
-| R2 17 GHz a stage at 6.5 dB is out of reach | bench `cell`: loaded gain-bandwidth 18.8 GHz at tt; scratch runs of four identical stages recorded in docs/failures.md; `ac` at every corner | done here: seven gain-making stages, about 6.3 dB each, cross-coupled neutralising caps (allowed by the plan); 6.66 GHz at tt, 5.37 GHz worst (ss_cold) |
+| R1 gain and swing collapse at ss_hot_lowr with fixed tails | bench `cell` (one loaded cell, fixed tail against the constant-gm master, tt / ss_hot / ss_hot_lowr), then `ac` and `prbs` at every corner, `startup` | run here; **the finding stands**: the master recovers 0.34 dB of 1.8 dB a stage at ss_hot_lowr and loses 0.4 dB at ss_hot (doc/failures.md); gain 24.95 dB and swing 163 mVppd at ss_hot_lowr, pending. The master's start-up is shown: `startup` 0.19 us worst |
+| R2 17 GHz a stage at 6.5 dB is out of reach | bench `cell`: loaded gain-bandwidth 18.8 GHz at tt; scratch runs of four identical stages recorded in doc/failures.md; `ac` at every corner | done here: seven gain-making stages, about 6.3 dB each, cross-coupled neutralising caps (allowed by the plan); 6.66 GHz at tt, 5.37 GHz worst (ss_cold) |
 | R3 m on the whole node, moved by corners and extraction | bench `coils` (unpeaked chain: C, fitted L and m per node) and rows coil_m_min / coil_m_max at tt; fault coil_next_input_only.patch | schematic done here: m 3.08 to 3.14 at tt, 3.6 to 3.74 at ss_hot, 2.6 to 2.76 at ff_cold; the re-fit on the extracted C waits for the layout |
 | R4 the step into the driver loads the last cells | `ac` prints bw_n1..n6_ghz (cumulative bandwidth after each stage) | done here: taper 3, 3.5, 4.5, 6, 8 mA (<= 1.4x a step); driver pair cut to 80 um after cell 5 fell to 9.4 GHz with 120 um; cumulative 24.5, 11.4, 9.2, 8.3, 7.7, 6.7 GHz at tt |
 | R5 offset loop T and its load on term_in | `loop` (T0 22.5 dB, i.e. T = 13.3 at tt), `offset` (30 samples) | done here, except that the feedback pair's common-mode current (1 mA) is not returned: it is counted in term_in's load instead (term_in's output common mode 0.94 V at tt); worst offset 0.61 mV |
