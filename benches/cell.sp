@@ -2,18 +2,18 @@ Ruspeak cell study: one loaded gain cell, plain and with active feedback
 * ==============================================================================
 * cell.sp  loaded-cell study over density, load drop and tail current
 * ==============================================================================
-.include sg13g2_stdcell.spice
+.include $ROOT/benches/cell_plain.inc
 
 * ---- study point ---------------------------------------------------------------
 * cur tail current (A), jd pair density per side at balance (A/m), vr load drop at balance (V),
 * kt tail current scale, cnf neutralising cap per pair width (F/m), fbr feedback share
-.param cur=3m jd=45 vr=0.28 kt=1 cnf=0.65n fbr=0.05 lc=1p lca=1p
+.param cur=3m jd=45 vr=0.28 kt=1 cnf=0.6n fbr=0.07 lc=1p lca=1p
 
 * ---- sizes from the study point ------------------------------------------------
-.param wp={cur/(2*jd)} ngp={max(2, nint(wp/3.3u))}
+.param wp={cur/(2*jd)} ngp={2*max(1, nint(wp/6.6u))}
 .param rpl={vr/(cur/2)} rlp={(rpl - 17.5)/260*4u}
 .param raf={vr/(cur*(1 + fbr)/2)} rla={(raf - 17.5)/260*4u}
-.param ngt={nint(cur/100u)} wt={ngt*10u} wr={wp*100u/(cur/2)}
+.param ngt={nint(cur/100u)} wr={1.35*wp*100u/cur}
 .param cns={sqrt(cnf*wp/1.5m)} wf={fbr*wp} wft={fbr*cur/10}
 
 vdd vdd 0 {vdd}
@@ -21,13 +21,13 @@ vcm cm 0 {vdd - vr}
 vip ip cm dc 0 ac 0.5
 vin in cm dc 0 ac -0.5
 
-* plain cell: driver, cell under test, load
+* plain cell: driver, cell under test, load (the study's candidate without feedback)
 i1a vdd b1a {100u*kt}
 i1b vdd b1b {100u*kt}
 i1c vdd b1c {100u*kt}
-x1a ip in a1p a1n l1ap l1an b1a vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
-x1b a1p a1n o1p o1n l1bp l1bn b1b vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
-x1c o1p o1n q1p q1n l1cp l1cn b1c vdd 0 gain_cell wp={wp} ngp={ngp} rl={rlp} wt={wt} ngt={ngt} wr={wr} cns={cns}
+x1a ip in a1p a1n l1ap l1an b1a vdd 0 gain_cell_plain wp={wp} ngp={ngp} rl={rlp} ngt={ngt} wr={wr} cns={cns}
+x1b a1p a1n o1p o1n l1bp l1bn b1b vdd 0 gain_cell_plain wp={wp} ngp={ngp} rl={rlp} ngt={ngt} wr={wr} cns={cns}
+x1c o1p o1n q1p q1n l1cp l1cn b1c vdd 0 gain_cell_plain wp={wp} ngp={ngp} rl={rlp} ngt={ngt} wr={wr} cns={cns}
 xl1ap vdd l1ap coil l={lc}
 xl1an vdd l1an coil l={lc}
 xl1bp vdd l1bp coil l={lc}
@@ -35,13 +35,13 @@ xl1bn vdd l1bn coil l={lc}
 xl1cp vdd l1cp coil l={lc}
 xl1cn vdd l1cn coil l={lc}
 
-* active-feedback cell: driver, cell under test, load
+* active-feedback cell, the product's gain_cell: driver, cell under test, load
 i2a vdd b2a {100u*kt}
 i2b vdd b2b {100u*kt}
 i2c vdd b2c {100u*kt}
-x2a ip in a2p a2n l2ap l2an b2a vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
-x2b a2p a2n o2p o2n l2bp l2bn b2b vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
-x2c o2p o2n q2p q2n l2cp l2cn b2c vdd 0 gain_cell_af wp={wp} ngp={ngp} rl={rla} wt={wt} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+x2a ip in a2p a2n l2ap l2an b2a vdd 0 gain_cell wp={wp} ngp={ngp} rl={rla} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+x2b a2p a2n o2p o2n l2bp l2bn b2b vdd 0 gain_cell wp={wp} ngp={ngp} rl={rla} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
+x2c o2p o2n q2p q2n l2cp l2cn b2c vdd 0 gain_cell wp={wp} ngp={ngp} rl={rla} ngt={ngt} wr={wr} cns={cns} wf={wf} wft={wft}
 xl2ap vdd l2ap coil l={lca}
 xl2an vdd l2an coil l={lca}
 xl2bp vdd l2bp coil l={lca}
@@ -63,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 foreach jv 45 58
-  foreach rv 35 28 22
+  foreach rv 35 30 28 22
     * unpeaked, nominal tail: each cell's whole node C, then its coil for m = 3.1
     alterparam jd=$jv
     alterparam vr=0.$rv
