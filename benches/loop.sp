@@ -1,15 +1,15 @@
-Ruspeak loop bench: offset-loop gain and phase margin by double injection (Middlebrook)
-* The loop is broken where gain cell 5's output (sop/son, low impedance, the drive side)
-* meets the loop's rhigh input (sip/sin, high impedance, the load side), on ruspeak_open.
-* Both legs are probed in antiphase, so T comes from differential quantities (review R6).
-* Copy 1, voltage injection: vx = v(sop) - v(son) (drive side), vy = v(sip) - v(sin) (load).
-* Copy 2, current injection into the joint: ix = current out of the drive side, iy = current
-*   into the load side, both in the drive -> load direction, differential (p minus n).
-* python3 -m ruspeak.post loop: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vx/vy, Ti = -ix/iy;
-* prints pm_deg, t0_db and fc_khz. Inputs sit at the source's level through 50 ohm.
+Ruspeak loop bench: offset-loop gain and phase margin by double injection
+* ==============================================================================
+* loop.sp  offset-loop gain by Middlebrook double injection
+* ==============================================================================
 .include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
+
+* The loop is broken between the last cell's output (sop, son: the low-impedance drive side) and
+* the filter's input (sip, sin). Both legs are injected in antiphase, so T comes from
+* differential quantities: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vx / vy, Ti = -ix / iy.
+
 * copy 1: voltage injection
 rsp vdd inp 50
 rsn vdd inn 50

@@ -1,15 +1,20 @@
 Ruspeak offset bench: input-referred offset after the loop
-* Both inputs at the source's level (vdd) through 50 ohm, no signal: the DC differential
-* output over the 1 GHz differential gain (output pins over input pins) is the input-referred
-* offset. The sign-off tool runs this deck for each fixed-seed mismatch sample.
+* ==============================================================================
+* offset.sp  input-referred offset and gain per mismatch sample
+* ==============================================================================
 .include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
+
+* source at the input's common mode, no signal
+* The DC differential output over the 1 GHz gain is the input-referred offset; signoff runs the
+* deck once for each fixed-seed mismatch sample.
 vsp sp 0 dc {vdd} ac 0.5 0
 vsn sn 0 dc {vdd} ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
+
 .control
 save v(outp) v(outn) v(inp) v(inn)
 op

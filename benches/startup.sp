@@ -1,12 +1,14 @@
-Ruspeak startup bench: the self-biased bias master starting, after a supply ramp and after pd falls
-* Copy 1: the supply ramps 0 -> vdd in 1 us with pd low. Copy 2: the supply is up and pd falls
-* at 1 us (1 ns edge). Each copy's supply current (its vdd pin only; iref comes from its own
-* source) is judged settled when it stays within 2 % of its final value (mean of the last
-* 0.2 us); settle_us is the worse of the two times, counted from the ramp's end and from pd's
-* fall. ipd_ua is copy 2's supply current with pd high (the plan: <= 20 uA).
+Ruspeak startup bench: start-up after a supply ramp and after pd falls
+* ==============================================================================
+* startup.sp  bias master start-up and power-down current
+* ==============================================================================
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
+
+* supplies and pins
+* Copy 1 sees the supply ramp from 0 in 1 us with pd low, copy 2 a supply that is up and pd
+* falling at 1 us. Each counts its vdd pin only; iref comes from a source of its own.
 vsup1 vdd1 0 pwl(0 0 1u {vdd})
 vsup2 vdd2 0 {vdd}
 vref vref 0 {vdd}
@@ -19,13 +21,15 @@ vt11 t11 0 pwl(0 0 1u {vdd})
 vt2 t2 0 0
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
-* copy 1 (trim code 3 pins follow the supply ramp)
+
+* copy 1: trim code 3 pins follow the supply ramp
 rsp1 vdd1 inp1 50
 rsn1 vdd1 inn1 50
 xdut1 inp1 inn1 outp1 outn1 iref1 pd1 t01 t11 t2 vdd1 0 ruspeak
 rl1 outp1 outn1 100
 cp1 outp1 0 100f
 cn1 outn1 0 100f
+
 * copy 2
 rsp2 vdd2 inp2 50
 rsn2 vdd2 inn2 50
@@ -33,6 +37,7 @@ xdut2 inp2 inn2 outp2 outn2 iref2 pd2 t0 t1 t2 vdd2 0 ruspeak
 rl2 outp2 outn2 100
 cp2 outp2 0 100f
 cn2 outn2 0 100f
+
 .option method=gear reltol=1e-4
 .control
 save i(vsup1) i(vsup2)
@@ -44,9 +49,10 @@ meas tran i2fin avg i2 from=3.8u to=4u
 meas tran i2pd avg i2 from=0.5u to=0.95u
 let ipd_ua = i2pd * 1e6
 print ipd_ua
+
+* settling: the last time each current leaves 2 % of its final value
 let e1 = abs(i1 - i1fin) / abs(i1fin)
 let e2 = abs(i2 - i2fin) / abs(i2fin)
-* the last time each error crosses 2 %: before it, the current was still moving
 meas tran t1s when e1=0.02 cross=LAST
 meas tran t2s when e2=0.02 cross=LAST
 let settle1_us = (t1s - 1u) * 1e6
