@@ -5,8 +5,8 @@
 * peaking coils
 * Global parameters, so that the coil bench reads the values in use. Each is sized for
 * m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt (benches/coils.sp).
-.param lcoil0=0.433n lcoil1=1.663n lcoil2=1.659n lcoil3=1.703n lcoil4=1.695n
-+      lcoil5=1.208n lcoil6=0.855n lcoil7=0.640n lcoil8=0.386n lcoil9=0.639n
+.param lcoil0=0.429n lcoil1=1.730n lcoil2=1.727n lcoil3=1.772n lcoil4=1.756n
++      lcoil5=1.241n lcoil6=0.873n lcoil7=0.651n lcoil8=0.390n lcoil9=0.632n
 
 * The loop bench breaks the offset loop between the sense point (sop, son) and the filter's
 * input (sip, sin); ruspeak below joins them.
