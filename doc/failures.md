@@ -176,3 +176,58 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   is the closer one. Open: the coils (and the neutralising caps) are to be re-sized on the
   extracted C; listed as gain_chain:spec:chain_alone_bw.
 
+
+## The cell study and the choice of cell
+`signoff sim signoff/ruspeak.toml cell --corner C` runs one loaded cell (driven by a like cell,
+loading a like cell, its coils sized for m = 3.1 at the corner run) of both candidates side by
+side: the plain neutralised cell and the active-feedback cell (a feedback pair of 7 % from each
+output to the in-phase input node), 3 mA, at J = 45 and 58 uA/um, V_R = 0.35, 0.30, 0.28 and
+0.22 V, tail current 0.6 to 1.6 of nominal. The table gives gain at 1 GHz and the cell's own
+peaked -3 dB point at nominal tail current (ss_hot_lowr at 1.2, the bias tree's current there).
+
+| cell, J, V_R | tt | ss_hot | ss_hot_lowr (1.2) | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| plain, 45, 0.30 | 6.5 dB, 13.0 GHz | 6.5, 12.2 | 5.8, 14.4 | 7.8, 12.3 | 6.4, 13.5 |
+| plain, 45, 0.22 | 4.0, 16.8 | 4.0, 15.7 | 3.4, 18.4 | 5.3, 15.7 | 4.0, 17.7 |
+| active feedback, 45, 0.30 | 3.5, 17.5 | 3.6, 15.9 | 3.3, 18.2 | 4.2, 17.2 | 3.4, 18.4 |
+| active feedback, 45, 0.22 | 2.0, 20.0 | 2.0, 18.5 | 1.6, 21.5 | 2.9, 19.5 | 2.0, 21.2 |
+
+- One cell alone shows the same gain-bandwidth product for both (about 27 GHz peaked at tt), so a
+  single-cell comparison does not pick a winner. Across corners the active-feedback cell's gain
+  spreads 0.9 dB (3.3 to 4.2 dB) against the plain cell's 1.9 dB at equal gain, and its bandwidth
+  at ss_cold is 10 % higher: its feedback loop gain rises where the open-loop gain rises, and
+  turns the cold corner's surplus gain into bandwidth.
+- Nine-cell chains with term_in and the driver, ideal bias scaled by the expected profile, 10 fF
+  wire estimate (scratch): the plain cell at V_R 0.22 V gave 32.8 dB worst (ss_hot_lowr) and
+  5.00 GHz worst (ss_cold); the active-feedback cell at V_R 0.28 V gave 35.1 dB and 5.91 GHz.
+  The active-feedback cell was chosen.
+- The tail current of both cells keeps rising with the tail's scale up to about 1.2 of nominal at
+  ss_hot_lowr, where the tails reach 0.08 V; beyond that the gain falls (tails and pairs in triode).
+
+## Tails at their own depth
+- What: a single replica device with its gate at the sensed input common mode (two 20 kohm rhigh)
+  held the tails at the ratio at balance, but in limiting the pair's common source follows the
+  high input, not the mean: the tails then carried 1.1 (tt) to 1.7 (ss_cold) of their ratio.
+  Cause: the replica sensed the wrong voltage for the switched state. Fix: a replica pair, a copy
+  of the input pair scaled to the reference current with its gates on the inputs, whose common
+  source follows the tail in both states.
+- What: the replica pair at exactly the pair's density (1.11 um) gave tails 6 to 15 % above their
+  ratio, and at ss_hot_lowr an alternating common-mode state along the chain (cells at 1.15, 0.90,
+  1.15, 0.90 of nominal; `ac`'s .op). Cause: the narrow replica's higher threshold put the
+  reference's drain 30 to 40 mV below the tail, and the error grew as the tail fell, so a cell
+  whose input common mode dropped drew more current and dropped the next one further. Fix: 1.5 um
+  (1.35 times the density width): 1.58 to 1.61 mA for 1.6 mA at tt, ss_hot_lowr and ss_cold with
+  the input common mode moved by 50 mV either way (scratch); the chain within 0.95 to 1.06 of
+  nominal at every corner. The driver's replica is 1.25 um on the same test.
+- What: the driver drew 11.1 mA for 10 mA. Cause: its replica at the wrong density. Fix: the
+  driver at 9 mA (450 mVppd switched) with a replica pair of 1.25 um.
+
+## Offset loop
+- What: the last cell's node carried 36 fF more than its neighbours once the loop's 2 Mohm rhigh
+  was on it (coil bench). Cause: the kit's rhigh model puts half of its body capacitance at each
+  end, about 25 fF for the 735 um body, while the real body is distributed and at 5 GHz shows only
+  its first few um. Fix: each filter resistor starts with a 20 kohm piece, so that the long body's
+  end capacitance sits behind it: the node fell from 257 to 221 fF.
+- What: with 0.4 mA in a 12 um pair the loop gain was 10 to 44 over corners (review); with 0.2 mA
+  in 2 um it fell to 4. Fix: 0.4 mA in 6 um (two fingers): T0 = 19.7 dB at tt, 14.6 to 19.9 dB
+  over corners (`loop`).
