@@ -16,7 +16,9 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-.option method=gear reltol=1e-4
+* The operating point at ss_cold does not converge with reltol 1e-4 (gmin and source stepping
+* both fail); 5e-4 converges at every corner and gear still avoids the timestep stalls.
+.option method=gear reltol=5e-4
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xofc.fp) v(xdut.xr.xofc.fn) v(xdut.xr.xdrv.tail) v(xdut.sop) v(xdut.son)
 tran 1p 28.2n
