@@ -4,9 +4,10 @@
 *   slot   0  1  2  3  4  5  6  7  8  9 10 11
 *   pd     1  1  0  0  0  0  0  0  0  0  1  1
 *   trim   7  5  0  1  2  3  4  5  6  7  7  0
-* A sample is right when it is within 10 % of the expected rail (en = !pd, th[i] = !pd & trim > i).
+* A sample is right when it is within 10 % of the expected rail (en = !pd, th[i] = !pd & trim > i);
+* codes 4 to 7 select the three legs, as code 3 does.
 * Prints
-*   ctrl_errors = N          wrong or mid-rail samples out of 12 x 8
+*   ctrl_errors = N          wrong or mid-rail samples out of 12 x 4
 *   ctrl_ileak_pd_na = X     ctrl's mean supply current with pd = 1 (slots 0 and 11, the larger)
 * Needs {vdd} and the kit's MOS models from whoever runs it (the sign-off tool, or a scratch
 * wrapper that includes this deck after its .lib lines and .param vdd).
@@ -31,17 +32,13 @@ rt0  trim0_s trim0 1k
 rt1  trim1_s trim1 1k
 rt2  trim2_s trim2 1k
 
-xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd 0 ctrl
+xctrl pd trim0 trim1 trim2 en th0 th1 th2 vdd 0 ctrl
 
 * loads: the bias switch gates that each output drives, about 10 fF a pin
 cen en  0 10f
 c0  th0 0 10f
 c1  th1 0 10f
 c2  th2 0 10f
-c3  th3 0 10f
-c4  th4 0 10f
-c5  th5 0 10f
-c6  th6 0 10f
 
 .control
 tran 20p 240n
@@ -57,7 +54,7 @@ while slot lt 12
   let pdx = pdexp[slot]
   let code = codeexp[slot]
   let j = 0
-  foreach out en th0 th1 th2 th3 th4 th5 th6
+  foreach out en th0 th1 th2
     if j eq 0
       let want = 1 - pdx
     else

@@ -13,10 +13,10 @@
 .subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss lscale=1
 
 * logic
-xctrl pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss ctrl
+xctrl pd trim0 trim1 trim2 en th0 th1 th2 vdd vss ctrl
 
 * bias
-xbias iref en th0 th1 th2 th3 th4 th5 th6 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9
+xbias iref en th0 th1 th2 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9
 + ib_drv ib_ofc vdd vss bias_tree
 
 * input stage

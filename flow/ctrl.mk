@@ -10,7 +10,7 @@ CTRL_PDK_ROOT ?= $(if $(PDK_ROOT),$(PDK_ROOT),/opt/pdk)
 CTRL_KIT      := $(CTRL_PDK_ROOT)/ihp-sg13g2
 CTRL_CELLS_SP := $(CTRL_KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CTRL_BUILD    := build/ctrl
-CTRL_PORTS    := pd trim0 trim1 trim2 en th0 th1 th2 th3 th4 th5 th6 vdd vss
+CTRL_PORTS    := pd trim0 trim1 trim2 en th0 th1 th2 vdd vss
 
 cells/ctrl.spice: rtl/ruspeak_ctrl.sv flow/synth_ctrl.tcl flow/gates2spice.py
 	@mkdir -p $(CTRL_BUILD) cells

@@ -19,7 +19,7 @@ export SLOW_LIB_FILES = $(CTRL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(CTRL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(CTRL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# About 13 cells (~100 um^2). The core is set by the stock grid, not the cells: the platform's pdn.tcl
+# About 7 cells (~50 um^2). The core is set by the stock grid, not the cells: the platform's pdn.tcl
 # puts one TopMetal1/2 stripe pair at a 13.6 um offset and needs 40 um beyond it (PDN-0185 at a
 # 35 um core), so 60 um square, inside the platform's 17.5 um ring margin.
 export DIE_AREA  = 0 0 95 95

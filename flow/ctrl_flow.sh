@@ -92,7 +92,7 @@ EOF
   [[ $line =~ $re ]] || die "unparsed sta line at $c: '$line'"
   setup=${BASH_REMATCH[1]} hold=${BASH_REMATCH[2]} pairs=${BASH_REMATCH[3]} ends=${BASH_REMATCH[4]}
   # Every output must be timed, or the slack is vacuous (review R10).
-  [[ $ends == 8 ]] || die "$ends of 8 outputs timed at $c"
+  [[ $ends == 4 ]] || die "$ends of 4 outputs timed at $c"
   worst=$(awk -v s="$setup" -v h="$hold" 'BEGIN { printf "%.4f", (s < h ? s : h) }')
   declare "slack_$c=$worst"
   echo "ctrl_flow: $c: setup $setup ns, hold $hold ns, $pairs input-output pairs and $ends endpoints timed" >&2

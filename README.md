@@ -21,8 +21,8 @@ is clean in DRC and LVS; the rows below have not been run on it yet.
         | 4 mA      |<--- injection: feedback pair drains ----------+   |            +------------+
         +-----------+                                               |   | sense
                                          offset_loop: 2 x 2 Mohm rhigh, 10 pF floating cap_cmim, 1 mA pair
- iref --> bias_tree: weak-inversion master (rppd) + iref share -> term_in, gain cells;  iref -> driver, loop
- pd, trim[2:0] --> ctrl (rtl/ruspeak_ctrl.sv on the kit's cells) --> en, th[6:0] --> bias_tree
+ iref --> bias_tree: weak-inversion master + Vgs/R branch + iref share -> term_in, gain cells;  iref -> driver, loop
+ pd, trim[2:0] --> ctrl (rtl/ruspeak_ctrl.sv on the kit's cells) --> en, th[2:0] --> bias_tree
 ```
 
 | cell (cells/) | ports | what it is |
@@ -32,11 +32,43 @@ is clean in DRC and LVS; the rows below have not been run on it yet.
 | gain_chain | inp inn outp outn l1p l1n ... l5p l5n ib1 ... ib5 vdd vss | the five tapered gain cells (the core) |
 | out_driver | inp inn outp outn ib vdd vss | 80 um pair, 10 mA from the iref mirror, 50 ohm back-termination |
 | offset_loop | senp senn injp injn ib vdd vss | rhigh + floating cap_cmim low-pass, short feedback pair at term_in's outputs |
-| bias_tree | iref en th0 ... th6 ib_in ib_g1 ... ib_g8 ib_drv ib_ofc vdd vss | weak-inversion beta multiplier blended with an iref share (parameter ni, units of 1/20), iref mirrors, thermometer trim, power-down, start-up; ib_g6 ... ib_g8 go to dummy diodes in ruspeak until the chain has eight cells |
-| trim_leg | out rail sw vdd | one switched PMOS mirror unit of the trim, seven per bias_tree output |
+| bias_tree | iref en th0 th1 th2 ib_in ib_g1 ... ib_g9 ib_drv ib_ofc vdd vss | weak-inversion beta multiplier and Vgs/R branch blended with an iref share (parameters ni and nv, units of 1/20), iref mirrors, thermometer trim, power-down, a start-up for each self-biased branch |
+| trim_leg | out rail sw vdd | one switched PMOS mirror unit of the trim, three per bias_tree output |
 | coil | a b | lumped L with series R for Q = 8 at 5 GHz (the only element that is not a kit device) |
-| ctrl | pd trim0 trim1 trim2 en th0 ... th6 vdd vss | gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells (generated: `make cells/ctrl.spice`) |
+| ctrl | pd trim0 trim1 trim2 en th0 th1 th2 vdd vss | gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells (generated: `make cells/ctrl.spice`) |
 | ruspeak | inp inn outp outn iref pd trim0 trim1 trim2 vdd vss | top level; ruspeak_open opens the offset loop for the loop bench |
+
+## Bias and trim
+Rail pb feeds term_in and the nine gain cells. It is a blend of three sources in 5 uA units of
+its 20: 10 units from the weak-inversion master, 5 from a Vgs/R branch and 5 from iref. The
+master's current rises with temperature and falls at ss_cold, while the Vgs/R branch gains at
+ss_cold and with low resistors and the iref share is flat, so the blend keeps the gain cells'
+current near 1.2 of tt at ss_hot_lowr and lifts it at ss_cold. The driver and the offset loop
+take rail pi, a copy of iref. Each self-biased branch has its own start-up from the iref rail.
+
+The rail at each corner is given below (`signoff sim signoff/ruspeak.toml bias_tree --corner C`,
+schematic, trim code 3).
+
+| corner | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| rail pb (uA) | 100.48 | 101.20 | 120.13 | 89.08 | 98.02 |
+| rail pb over tt | 1 | 1.007 | 1.196 | 0.887 | 0.976 |
+| master unit (uA) | 5.036 | 5.442 | 6.705 | 3.325 | 4.362 |
+| Vgs/R unit (uA) | 5.015 | 4.435 | 5.697 | 6.217 | 5.792 |
+| iref unit (uA) | 5.011 | 4.922 | 4.919 | 4.948 | 5.089 |
+
+Every output of bias_tree is 17 base units and three switched trim legs of one unit each. The
+codes of trim[2:0] set the outputs as follows.
+
+| trim[2:0] | th[2:0] | output current |
+|---|---|---|
+| 0 | 000 | 0.85 of nominal |
+| 1 | 001 | 0.90 of nominal |
+| 2 | 011 | 0.95 of nominal |
+| 3 | 111 | 1.00 of nominal |
+| 4 to 7 | 111 | as code 3 |
+
+With pd = 1 the logic holds en and every th at 0, and every output of bias_tree carries under 1 nA.
 
 ## Results
 Run: `signoff run signoff/ruspeak.toml` as `make check` runs it in CI (`.ci/run` on a clean clone,
@@ -74,6 +106,26 @@ Against the plan's targets at tt on the schematic: gain 36.0 dB (target 37: miss
 bandwidth 6.66 GHz (target 7.5: missed), group delay 9.98 ps (target 4: missed), swing 461 mVppd
 (target 450: met), power 48.0 mW (target 52: met). Plots from `make sim`: doc/plots/ac_tt.png and
 doc/plots/eye_tt.png (schematic, tt).
+
+The blend of section Bias and trim and the narrowed trim came after that run. Only `signoff sim`
+has been run on them, not `signoff run`; its figures on the schematic are listed below.
+
+| bench, figure | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ac, gain (dB) | 39.15 | 39.22 | 33.81 | 45.05 | 38.15 |
+| ac, bandwidth (GHz) | 6.41 | 5.46 | 7.55 | 5.92 | 7.27 |
+| ac, group delay (ps) | 8.05 | 11.32 | 9.80 | 11.91 | 6.58 |
+| ac, lowest tail (mV) | 186.6 | 88.1 | 77.0 | 93.9 | 289.1 |
+| prbs, swing (mVppd) | | | 364.7 | | |
+| prbs, errors | | | 0 | | |
+| trim, step from code 0 to 3 (mA) | 6.22 | | 6.02 | 5.51 | |
+| trim, code 7 against code 3 (%) | 0 | | 0 | 0 | |
+| startup, settling (us) | 0.30 | | | 0.27 | |
+
+Rows trim_monotonic (at least 0.5 mA) and trim_top_equal (at most 1 %) are met at tt. The own row
+chain_bw_ss_hot (5.6 GHz at ss_hot) is missed with 5.46 GHz.
+The logic with three legs (seven cells) gives 0 failures and 0 unknowns in Icarus, 0 errors in
+the gate bench, and in the flow 0 violations and 4.38 ns and 4.16 ns of slack at slow and fast.
 
 ## Drawn core
 layout/gain_chain.tcl draws gain_chain in Magic from the kit's device generators; the table at its
@@ -131,8 +183,9 @@ for the schematic (doc/failures.md, "Drawn core").
 - One bench at one corner while designing: `signoff sim signoff/ruspeak.toml BENCH --corner tt`.
   Benches with no row of their own, which `signoff run` leaves out and `signoff sim` runs: `cell`
   (one loaded gain cell, fixed tail against the master), `bias_tree` (the bias block alone: master
-  current and gm/Id, rail current for 0, 5 and 10 iref units, outputs at codes 0, 3, 7, power-down,
-  start-up at 1.14 V and 1.26 V; once the block is drawn, its device probes need `--schematic`) and
+  and Vgs/R currents, rail pb and the unit current of each share, outputs at codes 0 to 3,
+  power-down, start-up of both branches at 1.14 V and 1.26 V; once the block is drawn, its device
+  probes need `--schematic`) and
   `ctrl_gates` (the logic's gate netlist in ngspice).
 
 ## Layout of the repository

@@ -88,6 +88,10 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   coupled by design); a square wave from `pulse` starting at -5 mV stored that level in the loop at
   .op, so the two half-periods differed (0.30 V against -0.02 V): review R7 once more. Fix: a PWL
   square wave that starts from zero differential.
+- trim: at ss_cold the operating point of code 0 (op and ac) and that of code 7's transient did
+  not converge at reltol 1e-4 (gmin and source stepping and the transient op failed). Fix: the bench runs at the default
+  reltol, which moves the swing at tt by 0.01 %. A code whose analyses do not all finish now
+  prints none of its figures.
 - offset: the gain under mismatch spreads 34.2 to 39.1 dB (300 samples); the worst offset of 300 is
   0.68 mV, of the 30 judged 0.50 mV.
 
@@ -126,14 +130,36 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   under signoff. Cause: signoff drops `.if` and `.endif` lines from a cell. Fix: ni runs from 1 to
   19; the block bench takes the rail for no share as 20 master units measured in xsm (within 0.05 %
   of a scratch run with xsi removed).
-- Open: the rail cannot meet the gain cells' corner profile. With 5 iref units of 20 it is 1.056,
-  1.244, 0.742 and 0.903 of tt at ss_hot, ss_hot_lowr, ss_cold and ff_cold; ss_cold needs 0.95.
-  A Vgs/R branch (scratch) lifts ss_cold only at the cost of ss_hot. At the top level (`ac`) more
-  rail current does not buy gain at 85 C: 0, 5 and 10 iref units give 31.11, 31.65 and 32.10 dB
-  at ss_hot and 25.33, 26.63 and 27.37 dB at ss_hot_lowr, but 35.67, 37.83 and 39.35 dB at ss_cold.
-- What: at ss_hot_lowr, code 7 gives the gain cells 1.192 of code 3, not 1.2. Cause: their
-  reference input rises to about 0.62 V at 148 uA, leaving the output PMOS 0.52 V of Vsd against
-  the rail diode's 0.65 V. Open, under 1 %.
+- What: the rail could not meet the gain cells' corner profile. With 5 iref units of 20 it was
+  1.056, 1.244, 0.742 and 0.903 of tt at ss_hot, ss_hot_lowr, ss_cold and ff_cold, and the
+  chain's bandwidth at ss_cold fell with it. Cause: the master's current follows the mobility and
+  falls at ss_cold, and the iref share cannot lift one corner alone. Fix: a Vgs/R branch (xv1 at
+  Vgs over rv), whose current rises at ss_cold, with its own start-up; rail pb is 10 master, 5
+  Vgs/R and 5 iref units, 1.007, 1.196, 0.887 and 0.976 of tt (`bias_tree` at every corner). At
+  the top level (`ac`) ss_cold goes from 5.29 to 5.92 GHz and 38.3 to 45.1 dB, ss_hot_lowr from
+  34.8 to 33.8 dB, and its lowest tail from 65 to 77 mV.
+- What: the first Vgs/R branch (xv1 10 um / 2 um, 15 units of 4u x 40u, PMOS units of 4u/2u) gave
+  the blend 0.871 of tt at ss_cold, where a scratch study of the branch alone promised 0.880.
+  Cause: the PMOS copy into the share diode sat at 0.67 V of Vsd against the diode's 0.47 V at tt
+  but at equal Vsd at ss, so the share lost 1 to 1.4 % at the slow corners against tt. Fix: PMOS
+  units of 4u/4u and xv1 at L = 1 um (its Vgs rises more at ss_cold), rv of 4u x 37.7u units for
+  the same current.
+- Open: the blend clears its aims by under 1 % of tt (1.007 at ss_hot for at least 1.0, 1.196 at
+  ss_hot_lowr for 1.19 to 1.25, 0.887 at ss_cold for at least 0.88). A scratch search over xv1 (W 2.5 to 20 um, L 1 to 4 um, rv for
+  the same current) and every blend of 20 units found none above 0.7 %: a higher share of the
+  branch lifts ss_cold and lowers ss_hot.
+- What: without xvs, the Vgs/R branch stayed at 7 nA (tt) and 18 pA (ss_cold) when en rose with
+  the supply up (scratch copy of `bias_tree`). Cause: a self-biased loop with a zero-current
+  state. Fix: the start-up xvk, xvy, xvs, as the master's; the bench's start-up runs compare both
+  branches with their operating points at 1.14 V and 1.26 V.
+- What: at ss_hot_lowr the gain cells' tails sat near 65 mV at code 3, so code 7 (1.20 of
+  nominal) left them no headroom, and the trim bench's transient of code 7 did not converge at tt
+  ("Transient op failed, timestep too small"), leaving its swing unmeasured. Fix: the trim keeps
+  three legs, 0.85 to 1.00 of nominal, and codes 4 to 7 give code 3's legs.
+- Open: the own row chain_bw_ss_hot (5.6 GHz at ss_hot) is missed: 5.46 GHz with the blend
+  (`ac`), 5.58 GHz with the former one. The rail at ss_hot is 1.007 of tt against 1.056
+  before, because the Vgs/R unit falls to 0.88 of tt there.
+
 ## Control logic and its flow
 - Yosys `check -assert` found every output undriven after abc: the kit cells had no pin directions.
   Fix: `read_liberty -lib` first.

@@ -16,8 +16,8 @@ or the whole `signoff run signoff/ruspeak.toml`; all on the schematic with wire 
 | R8 group delay has no corner allowance | `ac` at every corner | schematic run here: 8.5 to 13.0 ps, 13.02 at ss_hot_lowr misses (pending); fL 21 to 102 kHz; the extracted run waits for the layout |
 | R9 term_in's input capacitance and pole | `ac` (s11_db, bw_n1_ghz), `offset` | done here: S11 -16.9 dB worst, bandwidth to term_in's output 24.5 GHz at tt (bw_n1_ghz); pair W L = 10.4 um2 |
 | R10 the logic's slack would time nothing | `flow` (flow/ctrl.sdc: virtual clock, 2 ns input and output delays, 5 % derate); the script fails if fewer than 8 outputs are timed | done here: 25 input-output pairs, 8 endpoints timed at both corners |
-| R11 trim codes 0 and 7 never run | `trim` at tt: supply current, gain and limited swing at codes 0, 3, 7; row trim_monotonic | done here: codes 0 / 3 / 7 give 35.3 / 39.4 / 43.4 mA, 32.1 / 36.0 / 39.2 dB and 339 / 464 / 584 mVppd (500 MHz square wave, 10 mVppd) |
-| R12 the driver's on-device near triode at ss_cold | `prbs` prints vds_drv_min (lowest output-to-tail voltage of the driver) at every corner | printed here: 0.51 V at ss_cold (its corner), 0.61 to 0.78 V elsewhere; at ss_cold 341 mVppd and 0 errors. The review's trim-7 case at ss_cold is not run (the trim bench runs at tt) |
+| R11 trim codes 0 and 7 never run | `trim` at tt, ss_hot_lowr and ss_cold: supply current, gain, limited swing and lowest tail at codes 0, 3, 7; rows trim_monotonic (code 0 to 3) and trim_top_equal (code 7 against 3) | done here with the trim narrowed to 0.85 to 1.00 (codes 4 to 7 as code 3): at tt codes 0 / 3 give 37.5 / 43.7 mA, 32.4 / 39.1 dB and 333 / 481 mVppd (500 MHz square wave, 10 mVppd), code 7 equals code 3; lowest tail at code 3 is 77 mV at ss_hot_lowr |
+| R12 the driver's on-device near triode at ss_cold | `prbs` prints vds_drv_min (lowest output-to-tail voltage of the driver) at every corner | printed here: 0.51 V at ss_cold (its corner), 0.61 to 0.78 V elsewhere; at ss_cold 341 mVppd and 0 errors. The review's trim-7 case is moot: code 7 now gives code 3's currents (`trim` at ss_cold: 38.9 mA at both) |
 | second review, case 1: the cells need more gain-bandwidth | `ac` at ss_hot and the own row chain_bw_ss_hot (>= 5.6 GHz at ss_hot) | the case held for the plan's cell (4.04 GHz at tt before neutralisation); the neutralised cell gave 5.58 GHz at ss_hot; with the tail reference at the tail's depth and the weak-inversion master it gives 6.01 GHz (`signoff run --only spec`), so the row is met; the named fallback (active feedback) is not built |
 
 ## Second review, the cases as they held for the plan
