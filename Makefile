@@ -3,7 +3,8 @@
 #   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
 #   make check   what CI runs: build everything, pytest, then `signoff run` on each
 #                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
-#   make rules   LU.b and wide-metal spacing margins of the drawn core (GDS=path, RULES_CELL=top)
+#   make rules   LU.b and wide-metal spacing margins of the drawn core (GDS=path, RULES_CELL=top);
+#                make check runs it on build/layout/gain_chain.gds
 SHELL  := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -60,7 +61,7 @@ sim: build
 # own layout measurement: fails when it cannot measure or when any margin is negative
 GDS        ?= build/layout/gain_chain.gds
 RULES_CELL ?=
-rules:
+rules: $(if $(filter build/layout/gain_chain.gds,$(GDS)),layout)
 	@[ -n "$(PYTHON_EXE)" ] || { echo "rules: PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(GDS) $(if $(RULES_CELL),--cell $(RULES_CELL)) --fail-on-violation
 
@@ -75,4 +76,4 @@ signoff: layout
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-check: build gen-check test ctrl-bench pending signoff
+check: build gen-check test ctrl-bench pending layout rules signoff

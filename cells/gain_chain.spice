@@ -1,6 +1,8 @@
 * ==============================================================================
 * gain_chain.spice  nine tapered gain cells, the drawn core
 * ==============================================================================
+.include gain_cell.spice
+
 .subckt gain_chain inp inn outp outn
 + l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n l8p l8n l9p l9n
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vdd vss

@@ -1,19 +1,29 @@
 # ==============================================================================
-# gain_chain.tcl  gain cells and their chain, drawn in Magic
+# gain_chain.tcl  active-feedback gain cells and their chain in Magic
 # ==============================================================================
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gain_chain.tcl
 # Writes build/layout/gain_chain.mag, its subcells and gain_chain.gds.
 
 # cell table, one row a cell, in um (the sizes of cells/gain_chain.spice)
-#   wp     ngp  rl      wt     ngt  wr    cns
+#   wp     ngp  rl      ngt  cns     wf      wft
 set table {
-  {26      8    3.3     350    35   2.2   3.46}
-  {30      10   2.79    410    41   2.2   3.72}
-  {39      12   2.11    530    53   2.2   4.24}
-  {52      16   1.515   700    70   2.2   4.9}
-  {70      20   1.07    940    94   2.2   5.68}
+  {17.8    6    5.12    16   2.67    1.24    11.2}
+  {17.8    6    5.12    16   2.67    1.24    11.2}
+  {17.8    6    5.12    16   2.67    1.24    11.2}
+  {17.8    6    5.02    16   2.67    1.24    11.2}
+  {23.3    8    3.75    21   3.06    1.63    14.7}
+  {31.1    10   2.75    28   3.53    2.18    19.6}
+  {41.1    12   2.01    37   4.06    2.88    25.9}
+  {55.6    16   1.42    50   4.71    3.89    35.0}
+  {72.2    22   1.15    65   5.37    5.06    45.5}
 }
+
+# replica width, the schematic's default
+set wr 1.5
+
+# contact coverage of the pair's source stripes, in percent
+set pair_cov 60
 
 set out build/layout
 
@@ -24,7 +34,8 @@ proc um {v} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -71,6 +82,15 @@ proc stack {a b x y {w 0.2} {h 0.2}} {
     }
 }
 
+# a bare cut of 0.2 um on (x, y), its metals drawn by the caller
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# a wire of half width hw along x (from x1 to x2 at y) or along y (from y1 to y2 at x)
+proc hwire {layer x1 x2 y hw} {rect $layer $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]}
+proc vwire {layer x y1 y2 hw} {rect $layer [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2}
+
 proc label_port {name layer x y index} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box values [um $x] [um $y] [um $x] [um $y]
@@ -82,7 +102,8 @@ proc label_port {name layer x y index} {
 
 # ---- kit devices ---------------------------------------------------------------
 
-# One generated cell for each set of parameters, placed with its origin at (x, y).
+# One generated cell for each set of parameters, placed with its origin (the centre of
+# its bounding box) at (x, y).
 set generated [dict create]
 
 proc device {kind name x y orient params} {
@@ -109,7 +130,22 @@ proc mos {name x y w l nf {more {}}} {
         conn_gates 0 gate_ring 0 viagate 0 doports 0 {*}$more]
 }
 
-# ---- finger rows -------------------------------------------------------------
+# A finger with its gate contact at one end only (the top at orient 0) sits 0.095 um
+# off the centre of its bounding box: 0.37 um of poly beyond the diffusion at the
+# contact, 0.18 um at the other end. Orient 90 turns the contact to the right, 180 to
+# the bottom and 270 to the left.
+set head_shift 0.095
+
+proc finger {name xc yc w l nf orient {more {}}} {
+    global head_shift
+    set dx [dict get {0 0 90 1 180 0 270 -1} $orient]
+    set dy [dict get {0 1 90 0 180 -1 270 0} $orient]
+    device sg13_lv_nmos $name [expr {$xc + $dx * $head_shift}] [expr {$yc + $dy * $head_shift}] \
+        $orient [list w $w l $l nf $nf guard 0 conn_gates 0 gate_ring 0 viagate 0 doports 0 \
+        viasrc 0 viadrn 0 topc 1 botc 0 {*}$more]
+}
+
+# ---- tail rows ---------------------------------------------------------------
 # A generated row of nf fingers (pitch l + 0.38) centred on (xc, yc), half width h, has
 # diffusion j at xc + (j - nf/2) pitch and its gate pads at yc +- (h + 0.22).
 
@@ -121,7 +157,7 @@ proc diff_x {xc l nf j} {return [expr {$xc + ($j - $nf / 2.0) * [pitch $l]}]}
 proc gate_up {fx yc h side yv} {
     set y0 [expr {$yc + $side * ($h + 0.14)}]
     set y1 [expr {$yc + $side * $yv}]
-    rect m1 [expr {$fx - 0.13}] [expr {min($y0, $y1)}] [expr {$fx + 0.13}] [expr {max($y0, $y1)}]
+    rect m1 [expr {$fx - 0.13}] $y0 [expr {$fx + 0.13}] $y1
     via via1 $fx $y1
 }
 
@@ -129,7 +165,7 @@ proc gate_up {fx yc h side yv} {
 proc gate_pad {fx yc h side} {
     set y0 [expr {$yc + $side * ($h + 0.14)}]
     set y1 [expr {$yc + $side * ($h + 0.50)}]
-    rect m1 [expr {$fx - 0.13}] [expr {min($y0, $y1)}] [expr {$fx + 0.13}] [expr {max($y0, $y1)}]
+    rect m1 [expr {$fx - 0.13}] $y0 [expr {$fx + 0.13}] $y1
 }
 
 # the dummy at fx tied to its outer diffusion at dx, at both gate pads
@@ -137,9 +173,9 @@ proc dummy_tie {dx fx yc h} {
     foreach side {1 -1} {
         set ya [expr {$yc + $side * $h * 0.5}]
         set yb [expr {$yc + $side * ($h + 0.30)}]
-        rect m1 [expr {$dx - 0.15}] [expr {min($ya, $yb)}] [expr {$dx + 0.15}] [expr {max($ya, $yb)}]
+        rect m1 [expr {$dx - 0.15}] $ya [expr {$dx + 0.15}] $yb
         set ya [expr {$yc + $side * ($h + 0.14)}]
-        rect m1 [expr {min($dx, $fx) - 0.15}] [expr {min($ya, $yb)}] [expr {max($dx, $fx) + 0.15}] [expr {max($ya, $yb)}]
+        rect m1 [expr {min($dx, $fx) - 0.15}] $ya [expr {max($dx, $fx) + 0.15}] $yb
     }
 }
 
@@ -148,13 +184,11 @@ proc stripe_via {dx y1 y2} {
     rect via2 [expr {$dx - 0.1}] [expr {$y1 + 0.04}] [expr {$dx + 0.1}] [expr {$y2 - 0.04}]
 }
 
-# ---- tail rows ---------------------------------------------------------------
 # The tail's ngt fingers of 10 um / 0.3 um in three rows: the upper and lower rows
 # alike, the middle row split around the reference island (dummy, xmd, dummy), so that
 # xmd sits at the array's centre. Blocks: {T n} n tail fingers with vss at both ends
 # where n is even, {R n} its mirror image, {I 1} the island (rs on its left); each block
 # ends in dummies.
-
 proc tail_rows {ngt} {
     set outer [expr {int(round(($ngt + 6) / 3.0))}]
     set middle [expr {$ngt - 2 * $outer}]
@@ -201,13 +235,15 @@ proc block_nets {block} {
 
 # One row centred on xc at height yc: stripes to the vss bus (lower half) or the tail
 # and rs buses (upper half), a Metal4 bar over the tail buses, gates to the ib bus above.
-proc tail_row {name xc yc blocks} {
+# The vss bus runs left to xvss, the ib bus right to xib and the Metal4 bar right to xtail.
+proc tail_row {name xc yc blocks xvss xib xtail} {
     set p [pitch 0.3]
     lassign [row_extent $blocks] left right
     set x [expr {$xc - $left + 0.2}]
     set lower [list [expr {$yc - 4.7}] [expr {$yc - 0.4}]]
     set upper [list [expr {$yc + 0.4}] [expr {$yc + 4.7}]]
     set gates {}
+    set island {}
     set k 0
     foreach block $blocks {
         set nf [block_fingers $block]
@@ -226,7 +262,9 @@ proc tail_row {name xc yc blocks} {
         dummy_tie $d0 [expr {$d0 + $p / 2.0}] $yc 5.0
         dummy_tie $dn [expr {$dn - $p / 2.0}] $yc 5.0
         if {[lindex $block 0] eq "I"} {
-            rect m3 [expr {$d0 - 0.2}] [lindex $upper 0] [expr {[diff_x $bx 0.3 $nf 1] + 0.2}] [lindex $upper 1]
+            set d1 [diff_x $bx 0.3 $nf 1]
+            rect m3 [expr {$d0 - 0.2}] [lindex $upper 0] [expr {$d1 + 0.2}] [lindex $upper 1]
+            set island [expr {($d0 + $d1) / 2.0}]
         } else {
             rect m3 [expr {$d0 - 0.2}] [lindex $upper 0] [expr {$dn + 0.2}] [lindex $upper 1]
             rect via3 [expr {$d0 + 0.1}] [expr {[lindex $upper 0] + 0.3}] [expr {$dn - 0.1}] [expr {[lindex $upper 1] - 0.3}]
@@ -235,311 +273,347 @@ proc tail_row {name xc yc blocks} {
     }
     set x1 [expr {$xc - $left}]
     set x2 [expr {$xc + $right}]
-    rect m3 $x1 [lindex $lower 0] $x2 [lindex $lower 1]
-    rect m4 $x1 [lindex $upper 0] $x2 [lindex $upper 1]
+    rect m3 $xvss [lindex $lower 0] $x2 [lindex $lower 1]
+    rect m4 $x1 [lindex $upper 0] $xtail [lindex $upper 1]
     foreach fx $gates {
         gate_up $fx $yc 5.0 1 5.69
         gate_pad $fx $yc 5.0 -1
     }
     set yb [expr {$yc + 5.69}]
-    rect m2 [expr {[lindex $gates 0] - 0.3}] [expr {$yb - 0.2}] $x2 [expr {$yb + 0.2}]
-    return [dict create x1 $x1 x2 $x2]
+    rect m2 [expr {[lindex $gates 0] - 0.3}] [expr {$yb - 0.2}] [expr {$xib + 0.15}] [expr {$yb + 0.2}]
+    return [dict create x1 $x1 x2 $x2 island $island]
 }
 
-# ---- one gain cell -----------------------------------------------------------
-# Cell origin: x = 0 at its left edge, y = 0 on the signal axis. The p side (inp,
-# outp, xcnp, xrp) lies above the axis and the n side is its mirror image; the tail
-# array lies below the n side. Rows shared with the neighbours (substrate ties, vss
-# rail, vdd rail) come from the chain's levels in the dictionary lv.
+# ---- input pair --------------------------------------------------------------
+# Units of two fingers around a shared drain, xm1 (A: gate inp, drain outn) and xm2
+# (B: gate inn, drain outp), with a dummy at each end. A gates are contacted at the top
+# and B gates at the bottom, so each gate bus meets its own fingers only. An even count
+# of units a device is a mirror-image pattern; an odd count cannot be centred exactly
+# with shared drains, so an AB pair sits at the middle and the centroids differ by a
+# third of a unit pitch.
 
 proc pair_pattern {ngp} {
     set units [expr {$ngp / 2}]
-    set blocks [expr {$units / 2}]
-    set left [string repeat ABBA [expr {$blocks / 2}]]
-    set right [string repeat ABBA [expr {$blocks - $blocks / 2}]]
+    set half [string range [string repeat AB $units] 0 [expr {2 * ($units / 2) - 1}]]
+    set half [string map {ABAB ABBA} $half]
+    set mirror [string reverse $half]
     if {$units % 2} {
-        return "${left}AB${right}"
+        return "${half}AB${mirror}"
     }
-    return "${left}${right}"
+    return "${half}${mirror}"
 }
 
-# left and right extent of a cell about its pair's centre
-proc cell_extent {row} {
-    lassign $row wp ngp rl wt ngt wr cns
-    set pair_half [expr {(2 * $ngp + 2) / 2.0 * [pitch 0.13] + 0.15}]
-    set left [expr {$pair_half + 5.0}]
-    set right [expr {$pair_half + $rl + 6.4}]
-    foreach blocks [tail_rows $ngt] {
-        lassign [row_extent $blocks] l r
-        set left [expr {max($left, $l + 2.6)}]
-        set right [expr {max($right, $r + 2.0)}]
+# The row drawn from its layers: one diffusion, gates of 0.13 um, each gate contacted at
+# the top (A and the dummies) or the bottom (B). Sources are contacted over the middle
+# cov percent of their width; each drain carries two contacts at its far end only (the
+# top for B, the bottom for A), so no drain metal runs beside source metal.
+proc pair_row {x0 xlast fw gates drainsA drainsB cov} {
+    set h [expr {$fw / 2.0}]
+    rect ndiff [expr {$x0 - 0.15}] [expr {-$h}] [expr {$xlast + 0.15}] $h
+    foreach gate $gates {
+        lassign $gate xg kind
+        set side [expr {$kind eq "B" ? -1 : 1}]
+        rect nmos [expr {$xg - 0.065}] [expr {-$h}] [expr {$xg + 0.065}] $h
+        rect poly [expr {$xg - 0.065}] [expr {-$side * $h}] [expr {$xg + 0.065}] [expr {-$side * ($h + 0.18)}]
+        rect poly [expr {$xg - 0.065}] [expr {$side * $h}] [expr {$xg + 0.065}] [expr {$side * ($h + 0.07)}]
+        rect poly [expr {$xg - 0.15}] [expr {$side * ($h + 0.07)}] [expr {$xg + 0.15}] [expr {$side * ($h + 0.37)}]
+        rect pc [expr {$xg - 0.08}] [expr {$side * ($h + 0.14)}] [expr {$xg + 0.08}] [expr {$side * ($h + 0.30)}]
+        rect m1 [expr {$xg - 0.13}] [expr {$side * ($h + 0.14)}] [expr {$xg + 0.13}] [expr {$side * ($h + 0.30)}]
     }
-    return [list $left $right]
+    set sc [expr {($fw - 0.14) * $cov / 200.0}]
+    set nst [expr {int(round(($xlast - $x0) / 0.51))}]
+    set sources [list 0 $nst]
+    for {set j 1} {$j < $nst} {incr j 2} {lappend sources $j}
+    foreach j $sources {contact_stripe [expr {$x0 + $j * 0.51}] [expr {-$sc}] $sc}
+    foreach xd $drainsB {contact_stripe $xd [expr {$h - 0.57}] [expr {$h - 0.07}]}
+    foreach xd $drainsA {contact_stripe $xd [expr {0.07 - $h}] [expr {0.57 - $h}]}
 }
+
+proc contact_stripe {x y1 y2} {
+    rect ndc [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# ---- one gain cell -----------------------------------------------------------
+# Cell origin: x = 0 at its left edge, y = 0 on the signal axis. The p side (inp, outp,
+# xcnp, xrp) lies above the axis and the n side below it, routed alike. From the left:
+# the incoming wires and their drop to the gate buses, the pair, the feedback pair, the
+# replica pair and a channel of bias columns down to the tail array, which lies below
+# the n side.
 
 proc gain_cell {name row lv} {
-    lassign $row wp ngp rl wt ngt wr cns
+    global wr pair_cov
+    lassign $row wp ngp rl ngt cns wf wft
     load $name -silent
     edit
-    lassign [cell_extent $row] left right
-    set width [expr {$left + $right}]
-    set xc $left
+
+    set fw [expr {round(double($wp) / $ngp * 100) / 100.0}]
+    set y2 [dict get $lv strap]
+    set yh [expr {$fw / 2.0 + 0.29}]
+    set ytop [expr {$fw / 2.0 + 0.14}]
+
+    # ---- columns along x ----
+    set xdrop 1.0
+    set x0 [expr {$xdrop + 0.6}]
+    set nst [expr {2 * $ngp + 2}]
+    set xlast [expr {$x0 + $nst * 0.51}]
+    set xf0 [expr {$xlast + 0.6}]
+    set xh [expr {$xf0 + $wf + 0.32}]
+    set xtap [expr {$xf0 + $wf - 0.3}]
+    set xr0 [expr {$xf0 + $wf + 1.3}]
+    set xrh [expr {$xr0 - 0.32}]
+    set xib [expr {$xr0 + $wr + 0.3}]
+    set xrs [expr {$xib + 0.6}]
+    set wt [expr {max(1.0, 0.04 * $ngt)}]
+    set xtail [expr {($xib + $xrs) / 2.0}]
+    set xftail [expr {$xtail + $wt / 2.0 + 0.45}]
+    set xxft 1.0
+    set xvss 2.4
+    set plate [expr {$cns + 1.2}]
+    set xc [expr {$xdrop + 0.61 + $plate / 2.0}]
+    set xplate [expr {$xc + $plate / 2.0}]
+    set length [expr {$rl + 0.86}]
+    set xl0 [expr {$xplate + 0.6}]
+    set width [expr {max($xftail + 0.5, $xl0 + $length + 1.4)}]
 
     # ---- input pair ----
-    set nfp [expr {2 * $ngp + 2}]
-    set wf [expr {double($wp) / $ngp}]
-    set h [expr {$wf / 2.0}]
-    mos pair $xc 0 $wf 0.13 $nfp {viasrc 0 viadrn 0 diffcov 70}
     set pattern [pair_pattern $ngp]
-    set xl [diff_x $xc 0.13 $nfp 0]
-    set xr [diff_x $xc 0.13 $nfp $nfp]
+    set heads(A) {}
+    set heads(B) {}
+    set drains(A) {}
+    set drains(B) {}
+    set gates [list [list [expr {$x0 + 0.255}] D] [list [expr {$xlast - 0.255}] D]]
+    for {set u 0} {$u < $ngp} {incr u} {
+        set kind [string index $pattern $u]
+        set xu [expr {$x0 + (2 + 2 * $u) * 0.51}]
+        lappend heads($kind) [expr {$xu - 0.255}] [expr {$xu + 0.255}]
+        lappend gates [list [expr {$xu - 0.255}] $kind] [list [expr {$xu + 0.255}] $kind]
+        lappend drains($kind) $xu
+    }
+    pair_row $x0 $xlast $fw $gates $drains(A) $drains(B) $pair_cov
 
-    # drain and source buses on Metal2: outp above the axis, tail on it, outn below
-    set bus(outp) {0.5 1.0}
-    set bus(tail) {-0.25 0.25}
-    set bus(outn) {-1.0 -0.5}
-    for {set j 0} {$j <= $nfp} {incr j} {
-        if {$j % 2 == 1 || $j == 0 || $j == $nfp} {
-            set net tail
-        } else {
-            set device [string index $pattern [expr {$j / 2 - 1}]]
-            set net [expr {$device eq "A" ? "outn" : "outp"}]
+    # dummies: gate to the outer stripe over the top contact
+    set sc [expr {($fw - 0.14) * $pair_cov / 200.0}]
+    foreach xo [list $x0 $xlast] xg [list [expr {$x0 + 0.255}] [expr {$xlast - 0.255}]] {
+        rect m1 [expr {$xo - 0.13}] [expr {$sc - 0.1}] [expr {$xo + 0.13}] [expr {$ytop + 0.16}]
+        rect m1 [expr {min($xo, $xg) - 0.13}] $ytop [expr {max($xo, $xg) + 0.13}] [expr {$ytop + 0.16}]
+    }
+
+    # tail: every source stripe up to Metal2, Metal3 and a Metal4 bus on the axis
+    for {set j 1} {$j < $nst} {incr j 2} {lappend sources [expr {$x0 + $j * 0.51}]}
+    lappend sources $x0 $xlast
+    foreach xs $sources {
+        cut via1 $xs 0
+        cut via2 $xs 0
+        via via3 $xs 0
+    }
+    hwire m2 [expr {$x0 - 0.15}] [expr {$xlast + 0.15}] 0 0.3
+    hwire m3 [expr {$x0 - 0.15}] [expr {$xlast + 0.15}] 0 0.3
+    hwire m4 [expr {$x0 - 0.2}] [expr {$xtail + $wt / 2.0}] 0 0.4
+
+    # drains: outp (B) up to the p strap, outn (A) down to the n strap
+    foreach kind {B A} side {1 -1} {
+        foreach xd $drains($kind) {
+            cut via1 $xd [expr {$side * ($fw / 2.0 - 0.25)}]
+            vwire m2 $xd [expr {$side * ($fw / 2.0 - 0.4)}] [expr {$side * ($y2 + 0.15)}] 0.15
+            cut via2 $xd [expr {$side * $y2}]
         }
-        set dx [diff_x $xc 0.13 $nfp $j]
-        lassign $bus($net) y1 y2
-        rect via1 [expr {$dx - 0.1}] [expr {$y1 + 0.04}] [expr {$dx + 0.1}] [expr {$y2 - 0.04}]
     }
-    set xrl [expr {$xr + 1.3}]
-    foreach net {outp outn} {
-        rect m2 [expr {$xl - 0.2}] [lindex $bus($net) 0] [expr {$xrl + 0.3}] [lindex $bus($net) 1]
-        rect via2 [expr {$xrl - 0.1}] [expr {[lindex $bus($net) 0] + 0.04}] [expr {$xrl + 0.1}] [expr {[lindex $bus($net) 1] - 0.04}]
-    }
-    rect m2 [expr {$xl - 0.2}] -0.25 [expr {$xr + 0.2}] 0.25
+    set pstart [expr {[tcl::mathfunc::min {*}$drains(B)] - 0.2}]
+    set nstart [expr {[tcl::mathfunc::min {*}$drains(A)] - 0.2}]
+    hwire m3 $pstart $width $y2 0.2
+    hwire m3 $nstart $width [expr {-$y2}] 0.2
 
-    # gates: xm1 (A) to inp from the top pads, xm2 (B) to inn from the bottom pads
-    set yg [expr {$h + 0.69}]
-    for {set i 1} {$i <= 2 * $ngp} {incr i} {
-        set fx [expr {[diff_x $xc 0.13 $nfp $i] + [pitch 0.13] / 2.0}]
-        set device [string index $pattern [expr {($i - 1) / 2}]]
-        set side [expr {$device eq "A" ? 1 : -1}]
-        gate_up $fx 0 $h $side $yg
-        gate_pad $fx 0 $h [expr {-$side}]
-    }
-    dummy_tie $xl [expr {$xl + [pitch 0.13] / 2.0}] 0 $h
-    dummy_tie $xr [expr {$xr - [pitch 0.13] / 2.0}] 0 $h
-    set xt [expr {$xl - 1.0}]
+    # gate buses: p on Metal1 over the A contacts with Metal2 past the dummies' contacts,
+    # n on Metal1 the whole way
+    set firstA [tcl::mathfunc::min {*}$heads(A)]
+    set lastA [tcl::mathfunc::max {*}$heads(A)]
+    rect m1 [expr {$firstA - 0.13}] $ytop [expr {$lastA + 0.13}] [expr {$ytop + 0.3}]
+    cut via1 $firstA $yh
+    cut via1 $lastA $yh
+    hwire m2 [expr {$xdrop - 0.15}] [expr {$firstA + 0.15}] $yh 0.15
+    hwire m2 [expr {$lastA - 0.15}] [expr {$xrh + 0.15}] $yh 0.15
+    rect m1 [expr {$xdrop - 0.15}] [expr {-$ytop - 0.3}] [expr {$xrh + 0.15}] [expr {-$ytop}]
+
+    # ---- inputs: incoming wires and their drop to the gate buses ----
     foreach side {1 -1} {
-        rect m2 [expr {$xt - 0.3}] [expr {$side * ($yg - 0.2)}] [expr {$xr - 0.3}] [expr {$side * ($yg + 0.2)}]
+        hwire m3 0 [expr {$xdrop + 0.2}] [expr {$side * $y2}] 0.2
+        vwire m2 $xdrop [expr {$side * ($y2 + 0.15)}] [expr {$side * ($yh - 0.15)}] 0.15
+        cut via2 $xdrop [expr {$side * $y2}]
+    }
+    cut via1 $xdrop [expr {-$yh}]
+
+    # ---- neutralising caps: bottom plate on the strap, top plate to the input ----
+    set yc [expr {$y2 - 0.2 + $plate / 2.0}]
+    foreach side {1 -1} inst {xcnp xcnn} start [list $pstart $nstart] {
+        device cap_cmim $inst $xc [expr {$side * $yc}] 0 [list w $cns l $cns]
+        set xa [expr {max($xc - $plate / 2.0, $start) + 0.3}]
+        set xb [expr {$xplate - 0.3}]
+        hwire m4 [expr {$xa - 0.1}] [expr {$xb + 0.1}] [expr {$side * $y2}] 0.2
+        hwire via3 $xa $xb [expr {$side * $y2}] 0.1
+        hwire via4 $xa $xb [expr {$side * $y2}] 0.1
+
+        # input riser: incoming wire to TopMetal1 over to the top plate
+        cut via3 $xdrop [expr {$side * $y2}]
+        vwire m4 $xdrop [expr {$side * ($y2 - 0.2)}] [expr {$side * ($yc + 0.2)}] 0.2
+        stack 4 6 $xdrop [expr {$side * $yc}]
+        rect m6 [expr {$xdrop - 0.86}] [expr {$side * ($yc - 0.86)}] $xc [expr {$side * ($yc + 0.86)}]
     }
 
-    # ---- inputs: wire from the left edge, trunk up to the gate bus ----
-    set xs [expr {$xt - 1.5}]
-    foreach side {1 -1} {
-        set y1 [expr {$side * 0.65}]
-        set y2 [expr {$side * 1.35}]
-        rect m3 0 [expr {min($y1, $y2)}] [expr {$xt + 0.3}] [expr {max($y1, $y2)}]
-        set y3 [expr {$side * ($h + 0.88)}]
-        rect m3 [expr {$xt - 0.3}] [expr {min($y1, $y3)}] [expr {$xt + 0.3}] [expr {max($y1, $y3)}]
-        via via2 $xt [expr {$side * $yg}]
-    }
-
-    # ---- common-mode sense: rhigh a side, input at the end near the axis ----
-    set yr [expr {1.6 + 4.105}]
-    foreach side {1 -1} inst {xsp xsn} {
-        device rhigh $inst $xs [expr {$side * $yr}] 0 {w 0.5 l 7.35 bar 0 guard 0 doports 0}
-        set yin [expr {$side * ($yr - 3.915)}]
-        set ycm [expr {$side * ($yr + 3.915)}]
-        set ya [expr {$side * 0.65}]
-        set yb [expr {$yin + $side * 0.3}]
-        rect m3 [expr {$xs - 0.3}] [expr {min($ya, $yb)}] [expr {$xs + 0.3}] [expr {max($ya, $yb)}]
-        via via2 $xs $yin
-        via via2 $xs $ycm
-        via via3 $xs $ycm
-    }
-    rect m4 [expr {$xs - 0.3}] [expr {[dict get $lv cm] - 0.3}] [expr {$xs + 0.3}] [expr {$yr + 4.0}]
-
-    # ---- neutralising caps: top plate to the input, bottom plate to the output ----
-    set reach [tcl::mathfunc::min {*}[lmap blocks [tail_rows $ngt] {lindex [row_extent $blocks] 1}]]
-    set xs_tail [expr {min($xr - 0.9, $xc + $reach - 0.9)}]
-    set half [expr {$cns / 2.0 + 0.6}]
-    set xcap [expr {$xs_tail - 1.5 - $half}]
-    set xin [expr {$xcap - $cns / 2.0}]
-    set xout [expr {$xcap + $cns / 2.0}]
-    set ycap [expr {$h + 1.7 + $half}]
-    foreach side {1 -1} inst {xcnp xcnn} {
-        device cap_cmim $inst $xcap [expr {$side * $ycap}] 0 [list w $cns l $cns]
-
-        # input riser: gate bus m2 to TopMetal1, then over to the top plate
-        set y [expr {$side * $yg}]
-        stack 2 6 $xin $y
-        set ya [expr {$side * ($yg - 0.86)}]
-        set yb [expr {$side * $ycap}]
-        rect m6 [expr {$xin - 0.86}] [expr {min($ya, $yb)}] [expr {$xin + 0.86}] [expr {max($ya, $yb)}]
-        rect m6 [expr {$xin - 0.86}] [expr {$side * $ycap - 0.86}] $xcap [expr {$side * $ycap + 0.86}]
-
-        # output tab: drain bus to the Metal5 bottom plate
-        set y [expr {$side * 0.75}]
-        via via2 $xout $y 0.2 0.42
-        via via3 $xout $y 0.2 0.42
-        via via4 $xout $y 0.2 0.42
-        set ya [expr {$side * 0.5}]
-        set yb [expr {$side * ($h + 1.8)}]
-        rect m5 [expr {$xout - 0.5}] [expr {min($ya, $yb)}] [expr {$xout + 0.5}] [expr {max($ya, $yb)}]
-    }
-
-    # ---- loads: matched rppd a side, turned so that the current runs along x ----
-    set xrc [expr {$xrl + $rl / 2.0 + 0.24}]
-    set xrr [expr {$xrc + $rl / 2.0 + 0.24}]
-    set yrp 3.6
-    set xlp [expr {$xrr + 2.0}]
+    # ---- loads: matched rppd a side, current along x, near end standing on the strap ----
+    set xl [expr {$xl0 + $length / 2.0}]
+    set xnear [expr {$xl0 + 0.19}]
+    set xfar [expr {$xl0 + $length - 0.19}]
+    set yl [dict get $lv load]
     foreach side {1 -1} inst {xrp xrn} {
-        device rppd $inst $xrc [expr {$side * $yrp}] 90 [list w 4 l $rl bar 0 guard 0 doports 0]
-        set y [expr {$side * $yrp}]
-        rect via2 [expr {$xrl - 0.1}] [expr {$y - 1.8}] [expr {$xrl + 0.1}] [expr {$y + 1.8}]
-        set ya [expr {$side * 0.65}]
-        set yb [expr {$side * ($yrp + 1.85)}]
-        rect m3 [expr {$xrl - 0.3}] [expr {min($ya, $yb)}] [expr {$xrl + 0.3}] [expr {max($ya, $yb)}]
+        device rppd $inst $xl [expr {$side * $yl}] 90 [list w 4 l $rl bar 0 guard 0 doports 0]
+        rect m2 [expr {$xnear - 0.185}] [expr {$side * ($y2 - 0.15)}] [expr {$xnear + 0.185}] [expr {$side * ($yl - 1.8)}]
+        set own 1
+        foreach xd [expr {$side > 0 ? $drains(B) : $drains(A)}] {
+            if {abs($xd - $xnear) < 0.8} {hwire m2 $xd $xnear [expr {$side * $y2}] 0.15}
+            if {abs($xd - $xnear) < 0.45} {set own 0}
+        }
+        if {$own} {cut via2 $xnear [expr {$side * $y2}]}
 
         # coil port: the far end up to a TopMetal2 pad
-        rect via2 [expr {$xrr - 0.1}] [expr {$y - 1.8}] [expr {$xrr + 0.1}] [expr {$y + 1.8}]
-        rect m3 [expr {$xrr - 0.3}] [expr {$y - 1.85}] [expr {$xlp + 0.4}] [expr {$y + 1.85}]
-        stack 3 7 $xlp $y 0.62 0.62
-    }
-    foreach side {1 -1} {
-        set y1 [expr {$side * 0.65}]
-        set y2 [expr {$side * 1.35}]
-        rect m3 [expr {$xrl - 0.3}] [expr {min($y1, $y2)}] $width [expr {max($y1, $y2)}]
+        stack 2 7 $xfar [expr {$side * $yl}] 0.2 0.62
     }
 
-    # ---- tail mirror: three rows, xmd in the middle of the middle one ----
+    # ---- feedback pair: fingers along x, shared ftail stripe on the axis ----
+    foreach side {1 -1} inst {xf1 xf2} {
+        finger $inst [expr {$xf0 + $wf / 2.0}] [expr {$side * 0.255}] $wf 0.13 1 90
+        # drain to the own gate bus
+        set yd [expr {$side * 0.51}]
+        cut via1 [expr {$xf0 + 0.22}] $yd
+        vwire m2 [expr {$xf0 + 0.22}] [expr {$side * 0.36}] [expr {$side * ($yh + 0.15)}] 0.15
+        # gate to the strap
+        rect m1 [expr {$xf0 + $wf + 0.14}] [expr {$side * 0.125}] [expr {$xf0 + $wf + 0.5}] [expr {$side * 0.75}]
+        cut via1 $xh [expr {$side * 0.6}]
+        vwire m2 $xh [expr {$side * 0.45}] [expr {$side * 0.95}] 0.15
+        cut via2 $xh [expr {$side * 0.8}]
+        vwire m3 $xh [expr {$side * 0.6}] [expr {$side * ($y2 + 0.2)}] 0.2
+    }
+    cut via1 [expr {$xf0 + 0.22}] [expr {-$yh}]
+
+    # ftail: middle stripe on Metal3 under the tail bus, to its column past the tail column
+    cut via1 $xtap 0
+    via via2 $xtap 0
+    hwire m3 [expr {$xtap - 0.2}] [expr {$xftail + 0.2}] 0 0.2
+    stack 3 5 $xftail 0
+
+    # ---- replica pair: fingers along x, gates to the gate buses ----
+    foreach side {1 -1} inst {xr1 xr2} {
+        finger $inst [expr {$xr0 + $wr / 2.0}] [expr {$side * 0.255}] $wr 0.13 1 270
+        rect m1 [expr {$xr0 - 0.5}] [expr {$side * 0.125}] [expr {$xr0 - 0.14}] [expr {$side * 0.75}]
+        cut via1 $xrh [expr {$side * 0.6}]
+        vwire m2 $xrh [expr {$side * 0.45}] [expr {$side * ($yh + 0.15)}] 0.15
+    }
+    cut via1 $xrh [expr {-$yh}]
+
+    # ib: both drains to a Metal2 column; rs: the source stripe on to its own column
+    foreach side {1 -1} {
+        hwire m1 [expr {$xr0 + $wr - 0.1}] [expr {$xib + 0.15}] [expr {$side * 0.51}] 0.13
+        cut via1 $xib [expr {$side * 0.51}]
+    }
+    hwire m1 [expr {$xr0 + $wr - 0.1}] [expr {$xrs + 0.15}] 0 0.13
+    cut via1 $xrs 0
+
+    # ---- tail array ----
     set rows [tail_rows $ngt]
+    set xrow [expr {($xvss + 1.0 + $xib - 0.6) / 2.0}]
     set rowinfo {}
     foreach level {upper middle lower} blocks $rows {
-        lappend rowinfo [tail_row $level $xc [dict get $lv $level] $blocks]
+        lappend rowinfo [tail_row $level $xrow [dict get $lv $level] $blocks $xvss $xib [expr {$xtail + $wt / 2.0}]]
     }
-    set x2 [tcl::mathfunc::max {*}[lmap r $rowinfo {dict get $r x2}]]
-    set xib [expr {$x2 + 1.0}]
-
-    # tail strap from the pair's tail bus down through the rows' bars, with its like above
-    # the axis; the rows' vss buses run left to the vss strap
-    set ylow [expr {[dict get $lv lower] + 0.4}]
-    rect m4 [expr {$xs_tail - 0.5}] $ylow [expr {$xs_tail + 0.5}] [expr {$h + 0.9}]
-    via via2 $xs_tail 0 0.6 0.4
-    via via3 $xs_tail 0 0.6 0.4
-    foreach level {upper middle lower} r $rowinfo {
-        set y [dict get $lv $level]
-        rect m3 0.3 [expr {$y - 4.7}] [dict get $r x1] [expr {$y - 0.4}]
-        rect via3 0.5 [expr {$y - 4.5}] 1.1 [expr {$y - 0.6}]
-        set yb [expr {$y + 5.69}]
-        rect m2 [expr {[dict get $r x2] - 0.2}] [expr {$yb - 0.2}] [expr {$xib + 0.3}] [expr {$yb + 0.2}]
-        via via2 $xib $yb
-    }
-
-    # ib: the rows' buses joined right of the rows, port on a Metal4 pad
-    set yib_top [expr {[dict get $lv upper] + 5.69}]
-    set yib [expr {[dict get $lv lower] + 5.69}]
-    rect m3 [expr {$xib - 0.3}] [expr {$yib - 0.3}] [expr {$xib + 0.3}] [expr {$yib_top + 0.3}]
-    via via3 $xib $yib
-    rect m4 [expr {$xib - 0.5}] [expr {$yib - 0.5}] [expr {$xib + 0.5}] [expr {$yib + 0.5}]
-
-    # ---- replica: xmr above the middle row, left of xmd; drain on the ib bus, source on rs ----
-    set yx [dict get $lv replica]
-    set xx [expr {$xc - 2 * [pitch 0.3]}]
-    set ymb [expr {[dict get $lv middle] + 5.69}]
-    device sg13_lv_nmos replica $xx $yx 0 [list w $wr l 0.13 nf 1 guard 0 \
-        conn_gates 0 gate_ring 0 viagate 0 doports 0]
-    set hr [expr {$wr / 2.0}]
-    rect m2 [expr {$xx - 0.355}] [expr {$ymb + 0.2}] [expr {$xx - 0.155}] [expr {$yx - $hr + 0.1}]
-    gate_pad $xx $yx $hr -1
-    rect via2 [expr {$xx + 0.155}] [expr {$yx - 0.31}] [expr {$xx + 0.355}] [expr {$yx + 0.31}]
-    rect m3 [expr {$xx + 0.055}] [expr {[dict get $lv middle] + 0.4}] [expr {$xx + 0.455}] [expr {$yx + 0.4}]
-
-    # cm: rhigh ends down the left side to the replica's gate
-    set ycm [dict get $lv cm]
-    set ycx [dict get $lv cm_replica]
-    rect m4 1.7 [expr {$ycm - 0.3}] [expr {$xs + 0.3}] [expr {$ycm + 0.3}]
-    rect m4 1.7 [expr {$ycx - 0.3}] 2.3 [expr {$ycm + 0.3}]
-    via via3 2.0 $ycx
-    rect m3 1.7 [expr {$ycx - 0.2}] [expr {$xx + 0.3}] [expr {$ycx + 0.2}]
-    gate_up $xx $yx $hr 1 [expr {$ycx - $yx}]
-    via via2 $xx $ycx
-
-    # vss: the lower row straight onto the rail, and Metal5 straps from each row's
-    # vss bus to the rail so that the three rows' sources sit within a millivolt
-    set yl [dict get $lv lower]
-    rect m3 [dict get [lindex $rowinfo 2] x1] [dict get $lv rail_bottom] [dict get [lindex $rowinfo 2] x2] [expr {$yl - 0.4}]
-    set x1 [tcl::mathfunc::max {*}[lmap r $rowinfo {dict get $r x1}]]
-    set x2 [tcl::mathfunc::min {*}[lmap r $rowinfo {dict get $r x2}]]
-    set count [expr {max(3, int(round(($x2 - $x1) / 4.0)))}]
-    set straps {}
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$x1 + 1.2 + $i * ($x2 - $x1 - 2.4) / ($count - 1)}]
-        if {abs($x - $xs_tail) > 2.2} {lappend straps $x}
-    }
-    foreach level {upper middle lower} {
-        set y [dict get $lv $level]
-        foreach {a b} [list [expr {$x1 + 0.1}] [expr {$xs_tail - 1.2}] [expr {$xs_tail + 1.2}] [expr {$x2 - 0.1}]] {
-            if {$b - $a < 1.0} continue
-            rect m4 $a [expr {$y - 4.7}] $b [expr {$y - 0.4}]
-            rect via3 [expr {$a + 0.3}] [expr {$y - 4.4}] [expr {$b - 0.3}] [expr {$y - 0.7}]
-        }
-        foreach x $straps {
-            rect via4 [expr {$x - 0.7}] [expr {$y - 4.4}] [expr {$x + 0.7}] [expr {$y - 0.7}]
+    foreach r $rowinfo {
+        if {[dict get $r x1] < $xvss + 0.9 || [dict get $r x2] > $xib - 0.5} {
+            error "$name: tail rows from [dict get $r x1] to [dict get $r x2] do not fit between $xvss and $xib"
         }
     }
-    set yr [dict get $lv rail]
-    foreach x $straps {
-        rect m5 [expr {$x - 1.0}] [dict get $lv rail_bottom] [expr {$x + 1.0}] [expr {[dict get $lv upper] - 0.4}]
-        rect via4 [expr {$x - 0.7}] [expr {$yr - 0.1}] [expr {$x + 0.7}] [expr {$yr + 0.1}]
-    }
 
-    # ---- substrate ties and rails, edge to edge ----
-    foreach y [list [dict get $lv tie_top] [dict get $lv tie_middle] [dict get $lv rail]] {
-        rect psd 0 [expr {$y - 0.4}] $width [expr {$y + 0.4}]
-        rect psc 0.3 [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
-        rect m1 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
+    # bias columns from the axis down into the array, tail and ftail over ib and rs
+    set ylow [dict get $lv lower]
+    set tie_n [dict get $lv tie_n]
+    vwire m2 $xib 0.66 [expr {$ylow + 5.49}] 0.15
+    set yrs [dict get $lv rs]
+    vwire m2 $xrs 0.15 [expr {$yrs - 0.2}] 0.15
+    vwire m4 $xtail 0.4 [expr {$ylow + 0.4}] [expr {$wt / 2.0}]
+    vwire m5 $xftail 0.2 [expr {$tie_n - 0.25}] 0.25
+
+    # rs: island up to the gap above the middle row, across to its column
+    set island [dict get [lindex $rowinfo 1] island]
+    set ymid [dict get $lv middle]
+    vwire m3 $island [expr {$ymid + 0.4}] [expr {$yrs + 0.2}] 0.2
+    hwire m3 [expr {$island - 0.2}] [expr {$xrs + 0.2}] $yrs 0.2
+    cut via2 $xrs $yrs
+
+    # ---- feedback tail: one finger along y left of the array, top level with the rows ----
+    set yup [dict get $lv upper]
+    set ytx [expr {$yup + 5.0}]
+    set ytb [expr {$ytx - $wft}]
+    finger xft $xxft [expr {($ytx + $ytb) / 2.0}] $wft 0.3 1 0
+    # gate: on to the upper row's ib bus
+    gate_up $xxft 0 [expr {$ytx}] 1 [expr {$yup + 5.69}]
+    hwire m2 [expr {$xxft - 0.2}] [expr {[dict get [lindex $rowinfo 0] x1] + 1.5}] [expr {$yup + 5.69}] 0.2
+    # ftail: left stripe up to Metal5, along the n tie to the ftail column
+    set xfs [expr {$xxft - 0.34}]
+    stack 1 5 $xfs [expr {$ytx - 0.5}]
+    vwire m5 $xfs [expr {$ytx - 0.7}] [expr {$tie_n + 0.25}] 0.25
+    hwire m5 [expr {$xfs - 0.25}] [expr {$xftail + 0.25}] $tie_n 0.25
+    # vss: right stripe to Metal2 and down to the rail
+    set xv [expr {$xxft + 0.34}]
+    rect via1 [expr {$xv - 0.1}] [expr {$ytb + 0.25}] [expr {$xv + 0.1}] [expr {$ytx - 0.25}]
+    vwire m2 $xv [dict get $lv rail] [expr {$ytx - 0.2}] 0.15
+
+    # ---- substrate ties, vss strap and rails ----
+    foreach tie {tie_n tie2 tie3 rail} {
+        set y [dict get $lv $tie]
+        set x1 [expr {$tie in {tie_n rail} ? 0 : $xvss - 0.5}]
+        rect psd $x1 [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+        rect psc [expr {$x1 + 0.3}] [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
+        rect m1 $x1 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
+        stack 1 3 $xvss $y
     }
     set y [dict get $lv rail]
     rect m2 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
     rect via1 0.3 [expr {$y - 0.1}] [expr {$width - 0.3}] [expr {$y + 0.1}]
-    rect m3 0 [dict get $lv rail_bottom] $width [expr {$y + 0.28}]
+    rect m3 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
     rect via2 0.3 [expr {$y - 0.1}] [expr {$width - 0.3}] [expr {$y + 0.1}]
-    rect m4 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
-    rect via3 0.3 [expr {$y - 0.1}] [expr {$width - 0.3}] [expr {$y + 0.1}]
-
-    # vss strap at the left edge: top ties to the rail
-    rect m4 0.3 [dict get $lv rail_bottom] 1.3 [expr {[dict get $lv tie_top] + 0.28}]
-    stack 1 4 0.8 [dict get $lv tie_top]
-    stack 1 4 0.8 [dict get $lv tie_middle]
+    vwire m3 $xvss [expr {$y - 0.28}] [expr {[dict get $lv tie_n] + 0.28}] 0.5
 
     # vdd rail on TopMetal2
     rect m7 0 [dict get $lv vdd] $width [expr {[dict get $lv vdd] + 3.0}]
 
-    return [dict create width $width lp_x $xlp lp_y $yrp ib_x $xib ib_y $yib]
+    return [dict create width $width coil_x $xfar coil_y $yl ib_x $xib ib_y [expr {$ylow + 5.69}]]
 }
 
 # ---- the chain -----------------------------------------------------------------
 
 proc levels {table} {
-    set top 9.81
-    set wr 0.0
+    set fw 0.0
+    set top 0.0
+    set wft 0.0
     foreach row $table {
-        lassign $row wp ngp rl wt ngt wr_row cns
-        set h [expr {double($wp) / $ngp / 2.0}]
-        set top [expr {max($top, $h + 1.7 + $cns + 1.2)}]
-        set wr [expr {max($wr, $wr_row)}]
+        lassign $row wp ngp rl ngt cns wf wft_row
+        set fw [expr {max($fw, round(double($wp) / $ngp * 100) / 100.0)}]
+        set wft [expr {max($wft, $wft_row)}]
     }
-    set cm [expr {-($top + 0.6)}]
-    set upper [expr {$cm - 0.7 - 5.89}]
-    set tie_middle [expr {$upper - 5.37 - 1.0}]
-    set cm_replica [expr {$tie_middle - 0.8}]
-    set replica [expr {$cm_replica - 0.3 - ($wr / 2.0 + 0.30)}]
-    set middle [expr {$replica - $wr / 2.0 - 0.5 - 5.89}]
-    set lower [expr {$middle - 5.37 - 0.5 - 5.89}]
-    set rail [expr {$lower - 5.37 - 1.0}]
-    return [dict create cm $cm upper $upper tie_middle $tie_middle cm_replica $cm_replica \
-        replica $replica middle $middle lower $lower rail $rail rail_bottom [expr {$rail - 0.28}] \
-        tie_top [expr {$top + 1.0}] vdd [expr {$top + 2.0}]]
+    set strap [expr {round(($fw / 2.0 + 0.9) / 0.005) * 0.005}]
+    set load [expr {$strap + 2.3}]
+    set top [expr {$load + 2.18}]
+    foreach row $table {
+        lassign $row wp ngp rl ngt cns
+        set top [expr {max($top, $strap - 0.2 + $cns + 1.2)}]
+    }
+    set tie_n [expr {-($top + 0.8)}]
+    set upper [expr {$tie_n - 6.4}]
+    set tie2 [expr {$upper - 6.4}]
+    set middle [expr {$tie2 - 6.4}]
+    set tie3 [expr {$middle - 6.4}]
+    set lower [expr {$tie3 - 6.4}]
+    set rail [expr {min($lower - 6.4, $upper + 5.0 - $wft - 1.5)}]
+    return [dict create strap $strap tie_n $tie_n upper $upper tie2 $tie2 rs [expr {$tie2 + 0.3}] \
+        middle $middle tie3 $tie3 lower $lower rail $rail load $load vdd [expr {$top + 2.0}]]
 }
 
 file mkdir $out
@@ -547,9 +621,9 @@ foreach f [glob -nocomplain -directory $out *.mag *.gds] {file delete $f}
 cd $out
 
 foreach row $table {
-    lassign $row wp ngp rl wt ngt wr cns
-    if {$ngp % 2 || abs($wt - 10.0 * $ngt) > 1e-6} {
-        error "row {$row}: ngp must be even and wt must be ngt 10 um fingers"
+    lassign $row wp ngp rl ngt cns wf wft
+    if {$ngp % 2} {
+        error "row {$row}: ngp must be even (units of two fingers around a drain)"
     }
 }
 
@@ -576,22 +650,21 @@ foreach info $placed {
 }
 
 # ports in the order of the .subckt line
+set y2 [dict get $lv strap]
 set index 0
-foreach {name y} {inp 1.0 inn -1.0} {label_port $name m3 0.5 $y [incr index]}
-set last [lindex $placed end]
-set xend [expr {[dict get $last x] + [dict get $last width] - 0.5}]
-foreach {name y} {outp 1.0 outn -1.0} {label_port $name m3 $xend $y [incr index]}
+foreach {name y} [list inp $y2 inn [expr {-$y2}]] {label_port $name m3 0.5 $y [incr index]}
+foreach {name y} [list outp $y2 outn [expr {-$y2}]] {label_port $name m3 [expr {$x - 0.5}] $y [incr index]}
 set k 0
 foreach info $placed {
     incr k
-    set xl [expr {[dict get $info x] + [dict get $info lp_x]}]
-    label_port l${k}p m7 $xl [dict get $info lp_y] [incr index]
-    label_port l${k}n m7 $xl [expr {-[dict get $info lp_y]}] [incr index]
+    set xl [expr {[dict get $info x] + [dict get $info coil_x]}]
+    label_port l${k}p m7 $xl [dict get $info coil_y] [incr index]
+    label_port l${k}n m7 $xl [expr {-[dict get $info coil_y]}] [incr index]
 }
 set k 0
 foreach info $placed {
     incr k
-    label_port ib$k m4 [expr {[dict get $info x] + [dict get $info ib_x]}] [dict get $info ib_y] [incr index]
+    label_port ib$k m2 [expr {[dict get $info x] + [dict get $info ib_x]}] [dict get $info ib_y] [incr index]
 }
 label_port vdd m7 1.5 [expr {[dict get $lv vdd] + 1.5}] [incr index]
 label_port vss m3 1.5 [dict get $lv rail] [incr index]

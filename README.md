@@ -8,15 +8,15 @@ m = R^2 C / L = 3.1, the maximally flat group-delay value, on every peaked node'
 
 State: first cut on transistors (schematic with estimated wire loads). The whole chain with its
 logic amplifies a 10 Gb/s PRBS7 at every corner with no error; the corners still miss gain, group
-delay and swing (below, and signoff/pending). The core, gain_chain, has a first-cut layout that
-is clean in DRC and LVS; the rows below have not been run on it yet.
+delay and swing (below, and signoff/pending). The core, gain_chain, is drawn for its nine
+active-feedback cells and is clean in DRC and LVS; the rows below have not been run on it yet.
 
 ## Block diagram
 ```
                 vdd (1.14-1.26 V)          coils: 2 per peaked stage, lumped, Q = 8 at 5 GHz, outside the core
- 50 ohm +-----------+  +------------- gain_chain (core, to be drawn) -------------+  +------------+
- src -->| term_in   |->| gain_cell 1 -> 2 -> 3 -> 4 -> gain_cell 5                |->| out_driver |--> 100 ohm diff
- PRBS   | 2x50 ohm  |  | 3, 3.5, 4.5, 6, 8 mA, neutralised, each peaked m = 3.1   |  | 50 ohm b-t |    + 100 fF/side
+ 50 ohm +-----------+  +------------------ gain_chain (core, drawn) ---------------+  +------------+
+ src -->| term_in   |->| gain_cell 1 -> 2 -> ... -> gain_cell 9                   |->| out_driver |--> 100 ohm diff
+ PRBS   | 2x50 ohm  |  | 1.6 to 6.5 mA, active feedback, each peaked m = 3.1      |  | 50 ohm b-t |    + 100 fF/side
         | to vdd    |  +-----------------------------------------------+---------+  | 10 mA      |
         | 4 mA      |<--- injection: feedback pair drains ----------+   |            +------------+
         +-----------+                                               |   | sense
@@ -28,8 +28,8 @@ is clean in DRC and LVS; the rows below have not been run on it yet.
 | cell (cells/) | ports | what it is |
 |---|---|---|
 | term_in | inp inn outp outn lp ln ib vdd vss | 50 ohm rppd to vdd a side, 80 um pair, 4 mA, 100 ohm peaked load |
-| gain_cell | inp inn outp outn lp ln ib vdd vss | NMOS CML pair, rppd loads, cross-coupled cap_cmim, tail mirror; one file, sized by parameter |
-| gain_chain | inp inn outp outn l1p l1n ... l5p l5n ib1 ... ib5 vdd vss | the five tapered gain cells (the core) |
+| gain_cell | inp inn outp outn lp ln ib vdd vss | NMOS CML pair, rppd loads, active feedback pair, neutralising cap_cmim, tail held by a replica pair; one file, sized by parameter |
+| gain_chain | inp inn outp outn l1p l1n ... l9p l9n ib1 ... ib9 vdd vss | the nine tapered gain cells (the core) |
 | out_driver | inp inn outp outn ib vdd vss | 80 um pair, 10 mA from the iref mirror, 50 ohm back-termination |
 | offset_loop | senp senn injp injn ib vdd vss | rhigh + floating cap_cmim low-pass, short feedback pair at term_in's outputs |
 | bias_tree | iref en th0 ... th6 ib_in ib_g1 ... ib_g8 ib_drv ib_ofc vdd vss | weak-inversion beta multiplier blended with an iref share (parameter ni, units of 1/20), iref mirrors, thermometer trim, power-down, start-up; ib_g6 ... ib_g8 go to dummy diodes in ruspeak until the chain has eight cells |
@@ -76,41 +76,62 @@ bandwidth 6.66 GHz (target 7.5: missed), group delay 9.98 ps (target 4: missed),
 doc/plots/eye_tt.png (schematic, tt).
 
 ## Drawn core
-layout/gain_chain.tcl draws gain_chain in Magic from the kit's device generators; the table at its
-top holds one row of sizes a cell, and a row added there adds a cell. In each cell the input pair
-is one interdigitated row: fingers in pairs around shared drains in ABBA order, tail diffusions
-between them and a dummy tied to the tail at each end. The p side (inp and outp with their gate
-bus, neutralising cap_cmim and rppd load) lies above the pair's axis and the n side is its mirror
-image, so both are routed alike. The rhigh common-mode resistors stand left of the pair, the loads
-right of it with each coil port on a TopMetal2 pad. The tail mirror lies below in three rows of
-10 um / 0.3 um fingers with dummies at every block end and xmd at the centre of the middle row;
-xmr sits above that row. Substrate ties cross the chain at the top, between the tail rows and on
-the vss rail; a scratch KLayout check found every N+ area within 14 um of one (the project's own
-check of LU.b is not written yet). The cells abut, each output wire meeting
-the next cell's input wire. Plot: doc/plots/gain_chain_layout.png (`make layout-plot`).
+layout/gain_chain.tcl draws gain_chain in Magic; the table at its top holds one row of sizes a cell,
+exactly the rows of cells/gain_chain.spice. Each cell is laid out along the signal from left to
+right: the incoming wires and their drop to the gate buses, the input pair, the feedback pair, the
+replica pair and a channel of bias columns. The p side (inp, outp, xcnp, xrp) lies above the axis
+and the n side below it, routed alike, with the tail array below the n side. The cells abut, each
+output strap running on into the next cell as its input wire.
+
+The input pair is drawn from its layers in one diffusion: units of two fingers around a shared
+drain, xm1 (A) and xm2 (B) in a mirror-image pattern with a dummy tied to the tail at each end.
+Cells 1 to 4 and 7 and 9 have an odd number of units a device, which shared drains cannot centre
+exactly; there an AB pair sits at the middle and the centroids differ by a third of a unit pitch.
+A gates are contacted at the top and B gates at the bottom, so each gate bus meets its own fingers
+only. Sources carry contacts over 60 % of their width and each drain two contacts at its far end,
+so no drain metal runs beside source metal. Each drain rises on Metal2 to its output strap on
+Metal3, which runs above the gate bus and never beside the other side's strap. The feedback pair
+and the replica pair lie on the axis with their fingers along x and a shared middle stripe (ftail
+and rs). The loads are turned so that the current runs along x, the near end standing on the
+strap and the far end under its TopMetal2 coil pad. Each neutralising cap has its bottom plate on
+the strap and its top plate reached from the incoming wire on TopMetal1. The tail array is three
+rows of 10 um / 0.3 um fingers with dummies at every block end and xmd at the centre of the middle
+row, and xft stands as one finger to the left of it. Substrate ties run along the n side, between
+the tail rows and on the vss rail. Plot: doc/plots/gain_chain_layout.png (`make layout-plot`).
 
 Magic's GDS leaves EXTBlock off rppd and rhigh and nSD off rhigh, so layout/resistor_layers.py adds
 them before signoff reads build/layout/gain_chain.gds. signoff/gain_chain.toml checks the core alone:
-no DRC violation in the kit's main and extra decks, LVS matches (55 devices and 21 ports after
-parallel fingers are merged and dummies dropped), and 1322 fF of wiring in all. The extracted
-wiring on the signal nodes is listed below; the n side lies within 1 % of the p side.
+no DRC violation in the kit's main and extra decks, LVS matches (117 devices and 33 ports after
+parallel fingers are merged and dummies dropped), and 1428 fF of wiring in all. `make rules` gives
+an LU.b margin of 8.85 um and a Mn.e margin of 0.31 um. The extracted wiring on each output node is
+listed below (node k is the output of cell k and the input of cell k + 1). It counts every
+capacitor that Magic extracts on the node, to vss and to other nets. About a quarter of it couples
+a cell's input to its in-phase output, which acts as added neutralisation. Scratch runs on cell 1
+alone put about 3.6 fF of each node on the loads, the caps and the wires that reach them.
 
-| node | n1 | n2 | n3 | n4 | out | inp |
-|---|---|---|---|---|---|---|
-| wiring, p side (fF) | 16.8 | 18.6 | 22.0 | 26.6 | 18.7 | 6.1 |
+| node | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | out |
+|---|---|---|---|---|---|---|---|---|---|
+| p side (fF) | 9.65 | 9.68 | 9.69 | 10.47 | 11.89 | 13.76 | 16.08 | 19.44 | 9.54 |
+| n side (fF) | 9.98 | 10.04 | 10.04 | 10.81 | 12.24 | 14.08 | 16.48 | 19.89 | 10.70 |
 
-The own row chain_alone_bw (bench benches/chain_alone.sp: the chain alone from 50 ohm at vdd -
-0.25 V, 100 uA into each ib pin, the product's coils, 150 fF a side) needs 5.5 GHz. Its figures on
-the extracted core and on the schematic are these:
+The n side carries about 0.3 fF more than the p side, because the bias columns cross its strap on
+their way down and the tail array lies on its side.
+
+The own row chain_alone_bw needs 5.5 GHz. Its bench, benches/chain_alone.sp, drives the chain alone
+from 50 ohm a side at vdd - 0.25 V, feeds 100 uA into each ib pin, puts the product's coils on the
+coil ports and loads the output with out_driver itself (100 uA into its ib pin, 50 ohm a side to
+vdd). Its figures on the extracted core and on the schematic (which no longer carries a wire
+estimate) are these:
 
 | corner | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| extracted (GHz) | 5.67 | 4.80 | 6.97 | 4.91 | 6.47 |
-| schematic, no wire estimate (GHz) | 8.65 | 7.34 | 10.38 | 7.45 | 9.58 |
-| gain, extracted (dB) | 36.4 | 32.3 | 27.4 | 37.0 | 37.6 |
+| extracted (GHz) | 6.29 | 5.35 | 6.74 | 6.32 | 7.29 |
+| schematic (GHz) | 8.32 | 7.12 | 9.39 | 8.45 | 9.47 |
+| gain, extracted (dB) | 35.3 | 35.9 | 26.9 | 43.7 | 34.4 |
 
-The row misses at ss_hot and ss_cold and is listed in signoff/pending; the coils are still sized
-for the schematic (doc/failures.md, "Drawn core").
+The row misses at ss_hot and is listed in signoff/pending; the coils are still sized for the
+schematic (doc/failures.md, "Drawn core"). The [[fault]] of signoff/gain_chain.toml leaves the n
+side's neutralising cap without its Via4 row, and LVS catches it.
 
 ## How to build and check
 - Needs: ngspice 45, Icarus Verilog, Yosys (read_slang built in), Magic, KLayout,
@@ -126,8 +147,8 @@ for the schematic (doc/failures.md, "Drawn core").
 - `make sim`: ac and prbs at tt, with their figures and the two plots.
 - `make rules` (GDS=path, default build/layout/gain_chain.gds): the project's own margins of LU.b
   and the wide-metal spacing rules on a layout, by layout/rules.py with $PYTHON_EXE
-  (doc/layout_rules.md). It fails when it cannot measure or a margin is negative; it is not yet
-  part of `make check`.
+  (doc/layout_rules.md). It fails when it cannot measure or a margin is negative; `make check`
+  runs it on the drawn core after `make layout`.
 - One bench at one corner while designing: `signoff sim signoff/ruspeak.toml BENCH --corner tt`.
   Benches with no row of their own, which `signoff run` leaves out and `signoff sim` runs: `cell`
   (one loaded gain cell, fixed tail against the master), `bias_tree` (the bias block alone: master
@@ -139,9 +160,7 @@ for the schematic (doc/failures.md, "Drawn core").
 cells/ (one block a file) · benches/ (plain ngspice decks; benches/prbs7_src.inc is generated by
 `python3 -m ruspeak.prbs`) · ruspeak/ (Python measurements: ac figures, loop margin, PRBS7 and
 eye, coil sizing, the closed-form peaked stage) · rtl/ tb/ flow/ (the logic, its Icarus bench, its
-synthesis to the kit's cells and its OpenROAD flow) · layout/ (the layout rules measurement) ·
-signoff/ (configuration, locked limits copy, pending) · tests/ (pytest, cases, planted faults) ·
-doc/ (failures.md, review.md, layout_rules.md, plots).
 synthesis to the kit's cells and its OpenROAD flow) · layout/ (the core in Magic Tcl, the resistor
-layers, the plot) · signoff/ (configurations, locked limits copy, pending) · tests/ (pytest, cases,
-planted faults) · doc/ (failures.md, review.md, plots).
+layers, the plot, the layout rules measurement) · signoff/ (configurations, locked limits copy,
+pending) · tests/ (pytest, cases, planted faults) · doc/ (failures.md, review.md, layout_rules.md,
+plots).

@@ -176,3 +176,23 @@ the delay row at ss_hot_lowr (13.0 ps) is listed as ruspeak:spec:group_delay.
   is the closer one. Open: the coils (and the neutralising caps) are to be re-sized on the
   extracted C; listed as gain_chain:spec:chain_alone_bw.
 
+
+## Drawn core (active-feedback cells)
+- What: the first draw of the active-feedback cell gave 6.8 fF on outp and 5.2 fF on inp of cell 1
+  alone, about 12 fF a chain node. Cause: the pair's drain Metal1 ran the full finger width beside
+  the source Metal1 (2.25 fF from outp to the tail), the load's near end lay over the gate bus
+  (0.64 fF to inp) and the bias channel stood apart from the feedback and replica pairs. Fix: the
+  pair drawn from its layers with two contacts at the far end of each drain, the loads turned so
+  that only their near end meets the strap, the gate contacts of the feedback and replica pairs
+  moved away from the axis, and the tail and ftail columns laid over the ib and rs columns: 9.7 to
+  10.0 fF a node on cells 1 to 3.
+- What: in the chain of nine, LVS found outn and l9n shorted and DRC found Metal2 spacing errors at
+  the loads. Cause: the far end of a short load reached down to the drain risers under the strap.
+  Fix: the loads raised so that their ends begin 0.36 um above the strap.
+- What: the core configuration could not read its schematic ("no .subckt gain_cell"). Cause:
+  cells/gain_chain.spice had lost its `.include gain_cell.spice`. Fix: restored.
+- Open: chain_alone_bw gives 5.35 GHz at ss_hot against 5.5 GHz (6.29 at tt, 8.32 on the schematic).
+  The wiring is 9.7 to 10.0 fF a node on the small cells and 19.4 to 19.9 fF on node 8, and the coils
+  of cells/ruspeak.spice are still sized for the schematic. The aim of 8 fF a node on cells 1 to 4
+  is missed by about 2 fF; scratch runs put about 3.6 fF of it on the loads, the caps and the wires
+  that reach them.

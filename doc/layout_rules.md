@@ -4,7 +4,8 @@
 layout/rules.py reads a GDS flat from its top cell and measures two of the kit's rules as margins:
 latch-up reach LU.b, and the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. A margin
 is the measured value less the rule's limit, so it is negative when the rule is broken. It runs
-with $PYTHON_EXE (`import klayout.db`) and is called by `make rules`:
+with $PYTHON_EXE (`import klayout.db`) and is called by `make rules`, which `make check` runs on
+the drawn core after `make layout`:
 
 ```
 make rules                                   # build/layout/gain_chain.gds
