@@ -2,7 +2,6 @@ Ruspeak ac bench: gain, bandwidth, peaking, group delay, low corner, S11
 * ==============================================================================
 * ac.sp  small-signal response of the whole chain
 * ==============================================================================
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 
@@ -18,7 +17,7 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 op
 let tail_min_v = 10
 foreach k 1 2 3 4 5 6 7 8 9
-  let vt = v(xdut.xr.xcore.xg{$k}.tail)
+  let vt = v(xdut.xr.xcore.xg{$k}_tail)
   if vt < tail_min_v
     let tail_min_v = vt
   end

@@ -12,7 +12,6 @@ Ruspeak coil bench: each stage unpeaked in the whole chain
 .csparam lc7v={lcoil7}
 .csparam lc8v={lcoil8}
 .csparam lc9v={lcoil9}
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 

@@ -2,7 +2,6 @@ Ruspeak loop bench: offset-loop gain and phase margin by double injection
 * ==============================================================================
 * loop.sp  offset-loop gain by Middlebrook double injection
 * ==============================================================================
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 

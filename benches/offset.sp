@@ -2,7 +2,6 @@ Ruspeak offset bench: input-referred offset after the loop
 * ==============================================================================
 * offset.sp  input-referred offset and gain per mismatch sample
 * ==============================================================================
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 

@@ -2,7 +2,6 @@ Ruspeak prbs bench: limited swing, errors and power on a 10 Gb/s PRBS7
 * ==============================================================================
 * prbs.sp  PRBS7 at 10 Gb/s through the whole chain
 * ==============================================================================
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/prbs7_src.inc

@@ -3,7 +3,6 @@ Ruspeak startup bench: start-up after a supply ramp and after pd falls
 * startup.sp  bias master start-up and power-down current
 * ==============================================================================
 .include sg13g2_stdcell.spice
-.include $ROOT/cells/gain_chain.spice
 .include $ROOT/cells/ruspeak.spice
 
 * supplies and pins

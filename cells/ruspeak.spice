@@ -4,9 +4,9 @@
 
 * peaking coils
 * Global parameters, so that the coil bench reads the values in use. Each is sized for
-* m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt (benches/coils.sp).
-.param lcoil0=0.429n lcoil1=1.730n lcoil2=1.727n lcoil3=1.772n lcoil4=1.756n
-+      lcoil5=1.241n lcoil6=0.873n lcoil7=0.651n lcoil8=0.390n lcoil9=0.632n
+* m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt, extracted core (benches/coils.sp).
+.param lcoil0=0.457n lcoil1=1.680n lcoil2=1.679n lcoil3=1.724n lcoil4=1.744n
++      lcoil5=1.265n lcoil6=0.905n lcoil7=0.688n lcoil8=0.412n lcoil9=0.637n
 
 * The loop bench breaks the offset loop between the sense point (sop, son) and the filter's
 * input (sip, sin); ruspeak below joins them.
