@@ -2,7 +2,7 @@
 * gain_cell.spice  shunt-peaked CML gain stage with active feedback
 * ==============================================================================
 .subckt gain_cell inp inn outp outn lp ln ib vdd vss
-+ wp=17.8u ngp=6 rl=5.12u ngt=16 cns=2.67u wf=1.24u wft=11.2u wr=1.5u
++ wp=17.8u ngp=6 rl=5.12u ngt=16 cns=2.62u wf=1.24u wft=11.2u wr=1.5u
 
 * loads
 xrp lp outp vss rppd w=4u l={rl} b=0      ; 4 um matched unit, R = 260 rl / 4u + 17.5
@@ -31,6 +31,6 @@ xr1 ib inp rs vss sg13_lv_nmos w={wr} l=0.13u ng=1        ; 1.35 wp 100 uA / I: 
 xr2 ib inn rs vss sg13_lv_nmos w={wr} l=0.13u ng=1
 
 * Miller neutralisation
-xcnp inp outp cap_cmim w={cns} l={cns}    ; 0.6 fF per um of pair width
+xcnp inp outp cap_cmim w={cns} l={cns}    ; 0.58 fF per um of pair width, about 1.2 Cgd: set against group delay
 xcnn inn outn cap_cmim w={cns} l={cns}
 .ends gain_cell

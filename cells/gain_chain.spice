@@ -9,8 +9,8 @@
 
 * cells
 * Tails of 1.6 to 6.5 mA, at most 1.35 x a step into the 9 mA driver. Every load drops 0.30 V at
-* balance with the next cell's feedback current: R = 0.6 V / (I + 0.07 I next).
-*        in          out         coil        bias           pair          load       tail    cap         feedback
+* balance with the next cell's feedback current: R = 0.6 V / (I + 0.07 I next). The neutralising
+* caps are 0.58 fF per um of pair width; layout/gain_chain.tcl draws these sizes.
 xg1 inp  inn  n1p  n1n  l1p l1n ib1 vdd vss gain_cell wp=17.8u ngp=6  rl=5.12u  ngt=16 cns=2.62u wf=1.24u wft=11.2u
 xg2 n1p  n1n  n2p  n2n  l2p l2n ib2 vdd vss gain_cell wp=17.8u ngp=6  rl=5.12u  ngt=16 cns=2.62u wf=1.24u wft=11.2u
 xg3 n2p  n2n  n3p  n3n  l3p l3n ib3 vdd vss gain_cell wp=17.8u ngp=6  rl=5.12u  ngt=16 cns=2.62u wf=1.24u wft=11.2u
