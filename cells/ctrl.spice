@@ -1,3 +1,6 @@
+* ==============================================================================
+* ctrl.spice  gate netlist of the control logic
+* ==============================================================================
 * GENERATED FILE, DO NOT EDIT: make cells/ctrl.spice (yosys -c flow/synth_ctrl.tcl; python3 flow/gates2spice.py)
 * Built by flow/gates2spice.py from the Yosys netlist of module ruspeak_ctrl;
 * change rtl/ruspeak_ctrl.sv or the flow, then rebuild with `make cells/ctrl.spice`.

@@ -119,6 +119,8 @@ def main():
     for _, ctype, _ in body:
         counts[ctype] = counts.get(ctype, 0) + 1
     with open(a.out, "w") as f:
+        rule = "* " + "=" * 78 + "\n"
+        f.write(rule + f"* {a.subckt}.spice  gate netlist of the control logic\n" + rule)
         f.write(f"* GENERATED FILE, DO NOT EDIT: {a.source or 'flow/gates2spice.py'}\n")
         f.write(f"* Built by flow/gates2spice.py from the Yosys netlist of module {a.top};\n")
         f.write("* change rtl/ruspeak_ctrl.sv or the flow, then rebuild with `make cells/ctrl.spice`.\n")
