@@ -1,19 +1,13 @@
-* ctrl_gates: the control logic ctrl as the kit's standard cells, through every trim code and pd
-*
-* Drives pd and trim through twelve 20 ns slots and samples every output 2 ns before each slot ends:
+Ruspeak ctrl_gates bench: the control logic on the kit's cells through every code and pd
+* ==============================================================================
+* ctrl_gates.sp  gate netlist of ctrl, every trim code and pd
+* ==============================================================================
+* Twelve 20 ns slots, every output sampled 2 ns before a slot ends; a sample is right within
+* 10 % of its rail (en = !pd, th[i] = !pd & min(trim, 3) > i).
 *   slot   0  1  2  3  4  5  6  7  8  9 10 11
 *   pd     1  1  0  0  0  0  0  0  0  0  1  1
 *   trim   7  5  0  1  2  3  4  5  6  7  7  0
-* A sample is right when it is within 10 % of the expected rail (en = !pd, th[i] = !pd & trim > i);
-* codes 4 to 7 select the three legs, as code 3 does.
-* Prints
-*   ctrl_errors = N          wrong or mid-rail samples out of 12 x 4
-*   ctrl_ileak_pd_na = X     ctrl's mean supply current with pd = 1 (slots 0 and 11, the larger)
-* Needs {vdd} and the kit's MOS models from whoever runs it (the sign-off tool, or a scratch
-* wrapper that includes this deck after its .lib lines and .param vdd).
-* The logic is static: ideal sources here stand for the pins' drivers, behind 1 kohm.
-* $ROOT is the project's root (the sign-off tool writes it in; ngspice alone reads it from the
-* environment, as it does $PDK_ROOT).
+* The logic is static, so ideal sources behind 1 kohm stand for the pins' drivers.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/ctrl.spice
