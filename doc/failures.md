@@ -277,3 +277,49 @@ peaked -3 dB point at nominal tail current (ss_hot_lowr at 1.2, the bias tree's 
   of cells/ruspeak.spice are still sized for the schematic. The aim of 8 fF a node on cells 1 to 4
   is missed by about 2 fF; scratch runs put about 3.6 fF of it on the loads, the caps and the wires
   that reach them.
+
+## Extracted core
+Every figure here is from `signoff sim signoff/ruspeak.toml ac --corner C` with gain_chain as the
+listed leaf (extracted, capacitance only) and the coils refitted for m = 3.1 on the extracted node
+C at tt each time the caps changed.
+
+- What: with the neutralising caps at 0.60 fF per um of pair width the group delay reached
+  11.25 ps at ss_cold (12 allowed), where the gain is highest (45 dB) and the caps over-neutralise.
+  Attempts: 0.60 fF/um gave 5.33 GHz worst (ss_hot) and 11.25 ps worst (ss_cold); 0.55 gave 5.12
+  GHz and 8.91 ps; 0.58 gave 5.24 GHz and 10.27 ps. Kept: 0.58, the widest margin to both rows
+  together. The own target of 5.6 GHz is missed at ss_hot and listed (chain_bw_target).
+- What: a blend with less Vgs/R (12 master, 3 Vgs/R, 5 iref units) to lift ss_hot, where the
+  bandwidth is lowest, gave 5.16 GHz there for 5.12 (at 0.55 fF/um) and took ss_cold from 5.55 to
+  5.36 GHz. Cause: at ss_hot the resistors are high and the node R C sets the bandwidth, which the
+  current barely moves. Kept: 10, 5 and 5 units.
+- What: the prbs bench's operating point did not converge at ss_cold (gmin and source stepping
+  both failed) with reltol 1e-4. Fix: reltol 5e-4 there; gear still avoids the timestep stalls and
+  the run gives 0 errors and 510 mVppd.
+
+## Crossings of the ranges
+Run once, outside CI, from the decks that `signoff sim ... --corner tt` writes, with the corner
+lines changed by a scratch script: slow and cold (ss, 1.14 V, -40 C, typical R and C), fast and hot
+at low supply (ff, 1.14 V, 85 C, low R, typical C), passives against transistors (ss, 1.14 V, 85 C,
+low R and low C; ff, 1.26 V, -40 C, high R and high C). Extracted core, trim code 3. No row is
+missed and no block stopped working, so no case was added as a row.
+
+The figures of the chain (`ac`) are these.
+
+| crossing | gain (dB) | bandwidth (GHz) | group delay (ps) | peaking (dB) | low corner (kHz) | lowest tail (V) |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C | 42.74 | 6.31 | 7.75 | 0.07 | 56.2 | 0.089 |
+| ff, 1.14 V, 85 C, low R | 33.96 | 7.11 | 6.85 | 0.07 | 39.1 | 0.172 |
+| ss, low R, low C | 33.82 | 6.84 | 6.23 | 0.08 | 41.7 | 0.077 |
+| ff, high R, high C | 42.87 | 5.41 | 9.02 | 0.10 | 44.4 | 0.300 |
+
+The offset loop (`loop`) and the bias block (`bias_tree`) at the same crossings are these.
+
+| crossing | loop gain T0 (dB) | phase margin (deg) | rail pb (uA) | master gm/Id (/V) | start-up error (%) |
+|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C | 25.6 | 93.0 | 96.0 | 38.6 | 3e-4 |
+| ff, 1.14 V, 85 C, low R | 16.8 | 98.3 | 114.5 | 23.6 | 1e-4 |
+| ss, low R, low C | 16.5 | 98.6 | 120.1 | 24.1 | 2e-4 |
+| ff, high R, high C | 26.4 | 92.7 | 83.9 | 38.4 | 3e-4 |
+
+The start-up error is the master's current after a supply ramp or an enable step, against its
+operating point, the worst of 1.14 V and 1.26 V.
