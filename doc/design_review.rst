@@ -51,8 +51,8 @@ The table lists every finding with its failing case, severity, what was done and
    * - R5
      - A long feedback pair loads term_in; T of 8 to 15 is not physical.
      - Blocks offset
-     - Short pair (6 um, L 0.2 um) at 0.4 mA, T near 10, a few fF on term_in's outputs; its
-       common-mode current is counted in term_in's load (142 ohm for 0.25 V).
+     - Short pair (12 um, L 0.2 um) at 0.4 mA, T of 6.7 to 25 over corners, a few fF on term_in's
+       outputs; its common-mode current is counted in term_in's load (142 ohm for 0.25 V).
      - ``loop`` (T0 per corner), ``offset`` (30 samples).
    * - R6
      - A one-leg probe of a differential loop reads T / (2 + T).
@@ -139,7 +139,10 @@ The table lists every finding with its failing case, severity, what was done and
    * - R22
      - The loop's T rises to 35 to 70 with seven cells.
      - Erodes delay
-     - T near 10 over corners; 2 R C = 40 us.
+     - 2 R C = 40 us and a 12 um pair: T0 is 16.5 to 28.0 dB (T 6.7 to 25, above 20 at ss_cold,
+       where the chain's gain is highest). What the bound protects holds: fL is at most 54 kHz and
+       the loop adds under 1 ps of delay at 100 MHz. A smaller pair would raise the worst offset
+       of 30 samples from 0.81 mV towards 1.1 mV.
      - ``loop`` (t0_db), ``ac`` (fl_khz).
    * - R23
      - Trim codes above 3 have no headroom at ss_hot_lowr.
@@ -173,7 +176,8 @@ The table lists every finding with its failing case, severity, what was done and
    * - A1.4
      - With the master's real profile ss_cold bandwidth falls to about 4.9 GHz extracted.
      - Blocks bandwidth
-     - A Vgs / R share in the blend lifts ss_cold.
+     - A Vgs / R branch in the blend (10 master, 5 Vgs / R, 5 iref units): 0.887 of tt at
+       ss_cold, 5.71 GHz there extracted.
      - ``bias_tree`` profile; ``ac`` at ss_cold, extracted.
    * - A1.5
      - Trim code 7 collapses the tails at the slow corners.
@@ -190,5 +194,6 @@ The table lists every finding with its failing case, severity, what was done and
      - Budget arithmetic: term_in's drop left out cell 1's feedback current; 0.6 fF/um is 1.2 to
        1.3 Cgd; the loop's T spanned 10 to 44.
      - Minor
-     - term_in's load 142 ohm; comments corrected; loop pair resized.
+     - term_in's load 142 ohm; the caps' comment corrected (0.58 fF/um, about 1.2 Cgd); loop pair
+       resized (R22).
      - ``coils`` (r0_ohm), ``loop``.
