@@ -2,6 +2,7 @@ Ruspeak cell study: one loaded gain cell, plain and with active feedback
 * ==============================================================================
 * cell.sp  loaded-cell study over density, load drop and tail current
 * ==============================================================================
+.include $ROOT/cells/gain_cell.spice
 .include $ROOT/benches/cell_plain.inc
 
 * ---- study point ---------------------------------------------------------------

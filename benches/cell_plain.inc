@@ -2,7 +2,7 @@
 * cell_plain.inc  the study's plain cell, without active feedback
 * ==============================================================================
 .subckt gain_cell_plain inp inn outp outn lp ln ib vdd vss
-+ wp=17.8u ngp=6 rl=5.12u ngt=16 cns=2.67u wr=1.5u cw=10f
++ wp=17.8u ngp=6 rl=5.12u ngt=16 cns=2.62u wr=1.5u
 
 * loads
 xrp lp outp vss rppd w=4u l={rl} b=0
@@ -23,8 +23,4 @@ xr2 ib inn rs vss sg13_lv_nmos w={wr} l=0.13u ng=1
 * Miller neutralisation
 xcnp inp outp cap_cmim w={cns} l={cns}
 xcnn inn outn cap_cmim w={cns} l={cns}
-
-* wire estimate
-xcwp outp vss cparasitic c={cw}
-xcwn outn vss cparasitic c={cw}
 .ends gain_cell_plain

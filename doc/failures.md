@@ -213,15 +213,18 @@ peaked -3 dB point at nominal tail current (ss_hot_lowr at 1.2, the bias tree's 
 
 | cell, J, V_R | tt | ss_hot | ss_hot_lowr (1.2) | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| plain, 45, 0.30 | 6.5 dB, 13.0 GHz | 6.5, 12.2 | 5.8, 14.4 | 7.8, 12.3 | 6.4, 13.5 |
-| plain, 45, 0.22 | 4.0, 16.8 | 4.0, 15.7 | 3.4, 18.4 | 5.3, 15.7 | 4.0, 17.7 |
-| active feedback, 45, 0.30 | 3.5, 17.5 | 3.6, 15.9 | 3.3, 18.2 | 4.2, 17.2 | 3.4, 18.4 |
-| active feedback, 45, 0.22 | 2.0, 20.0 | 2.0, 18.5 | 1.6, 21.5 | 2.9, 19.5 | 2.0, 21.2 |
+| plain, 45, 0.30 | 6.5 dB, 14.5 GHz | 6.5, 13.9 | 5.8, 16.3 | 7.8, 14.1 | 6.4, 14.8 |
+| plain, 45, 0.22 | 4.0, 18.6 | 4.0, 17.7 | 3.4, 20.7 | 5.3, 17.7 | 4.0, 19.3 |
+| active feedback, 45, 0.30 | 3.5, 19.3 | 3.6, 17.9 | 3.2, 20.4 | 4.2, 19.4 | 3.4, 19.9 |
+| active feedback, 45, 0.22 | 2.0, 21.9 | 2.0, 20.6 | 1.6, 23.9 | 2.9, 21.7 | 2.0, 22.9 |
 
-- One cell alone shows the same gain-bandwidth product for both (about 27 GHz peaked at tt), so a
-  single-cell comparison does not pick a winner. Across corners the active-feedback cell's gain
-  spreads 0.9 dB (3.3 to 4.2 dB) against the plain cell's 1.9 dB at equal gain, and its bandwidth
-  at ss_cold is 10 % higher: its feedback loop gain rises where the open-loop gain rises, and
+Neither candidate carries a wire estimate here (the product's cell lost it when the core was
+drawn).
+
+- One cell alone shows about the same gain-bandwidth product for both (29 to 30 GHz peaked at
+  tt), so a single-cell comparison does not pick a winner. Across corners the active-feedback
+  cell's gain spreads 1.0 dB (3.2 to 4.2 dB) against the plain cell's 1.9 dB at about equal gain,
+  and its bandwidth at ss_cold is 10 % higher: its feedback loop gain rises where the open-loop gain rises, and
   turns the cold corner's surplus gain into bandwidth.
 - Nine-cell chains with term_in and the driver, ideal bias scaled by the expected profile, 10 fF
   wire estimate (scratch): the plain cell at V_R 0.22 V gave 32.8 dB worst (ss_hot_lowr) and
