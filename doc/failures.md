@@ -221,7 +221,7 @@ peaked -3 dB point at nominal tail current (ss_hot_lowr at 1.2, the bias tree's 
 Neither candidate carries a wire estimate here (the product's cell lost it when the core was
 drawn).
 
-- One cell alone shows about the same gain-bandwidth product for both (29 to 30 GHz peaked at
+- One cell alone shows about the same gain-bandwidth product for both (28 to 31 GHz peaked at
   tt), so a single-cell comparison does not pick a winner. Across corners the active-feedback
   cell's gain spreads 1.0 dB (3.2 to 4.2 dB) against the plain cell's 1.9 dB at about equal gain,
   and its bandwidth at ss_cold is 10 % higher: its feedback loop gain rises where the open-loop gain rises, and
