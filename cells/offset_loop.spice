@@ -15,7 +15,7 @@ xrfn sn fn vss rhigh w=0.5u l=728u b=0
 xcf fp fn cap_cmim w=81.6u l=81.6u           ; 10 pF: 2 R C = 40 us
 
 * feedback pair
-xmf1 injp fp ftail vss sg13_lv_nmos w=12u l=0.2u ng=4   ; about 4 mS at 0.2 mA a side: loop gain 10 to 20 over corners
+xmf1 injp fp ftail vss sg13_lv_nmos w=12u l=0.2u ng=4   ; loop gain 16.5 to 28 dB over corners (`loop`)
 xmf2 injn fn ftail vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * tail
