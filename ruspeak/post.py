@@ -171,15 +171,8 @@ def _plot(mode, data, path):
         b.set_ylabel("phase of T (deg)")
         b.set_xlabel("frequency (Hz)")
     else:
-        t, vo, delay = data
-        start = prbs.T_LEAD + prbs.N_WARM * prbs.T_BIT + delay
-        stop = start + prbs.N_JUDGE * prbs.T_BIT
-        tt = np.arange(start, stop, 0.5e-12)
-        phase = (tt - start) % (2 * prbs.T_BIT)
-        wrap = np.concatenate([[False], np.diff(phase) < 0])
-        v = np.interp(tt, t, vo) * 1e3
-        v[wrap] = np.nan                         # break the line at each fold
-        a.plot(phase * 1e12, v, lw=0.4, color="C0")
+        phase, v = eye.fold(*data)
+        a.plot(phase * 1e12, v * 1e3, lw=0.4, color="C0")
         a.set_xlabel("time in 2 UI (ps)")
         a.set_ylabel("vo (mV, differential)")
     fig.tight_layout()

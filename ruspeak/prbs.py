@@ -1,70 +1,113 @@
-"""PRBS7 stimulus of the prbs bench: the bit sequence, its timing and the source's PWL lines.
-
-Timing: the input is held at zero differential from t = 0 to T_LEAD; bit k (k = 0, 1, ...) occupies
-T_LEAD + k T_BIT .. T_LEAD + (k + 1) T_BIT. The first N_WARM bits are not judged, the next N_JUDGE
-(two PRBS7 periods) are, and N_TAIL more bits let the chain's delay pass. Edges are linear ramps of
-T_RAMP (0-100 %, so 20-80 % is 0.6 T_RAMP = 30 ps) centred on each bit boundary; the first ramp,
-from zero to the first bit's level, is centred on T_LEAD.
-
-`python3 -m ruspeak.prbs > benches/prbs7_src.inc` writes the bench's include file.
-"""
+# ==============================================================================
+# prbs.py  PRBS7 and PRBS15 stimulus and its PWL sources
+# ==============================================================================
 import sys
 
 import numpy as np
 
-T_BIT = 100e-12
-T_LEAD = 1e-9
-T_RAMP = 50e-12
-N_WARM = 16
-N_JUDGE = 254
-N_TAIL = 2
-N_BITS = N_WARM + N_JUDGE + N_TAIL
-T_STOP = T_LEAD + N_BITS * T_BIT
-AMP_PP_SOURCE = 19e-3          # differential source EMF, peak-peak: at most 10 mVppd at the pins at every corner
+# ------------------------------------------------------------------------------
+# Timing of the prbs bench
+# ------------------------------------------------------------------------------
+# Bit k occupies T_LEAD + k T_BIT .. T_LEAD + (k + 1) T_BIT, with zero differential before T_LEAD.
+# Edges are linear ramps of T_RAMP (0-100 %, so 30 ps at 20-80 %) centred on each bit boundary.
+T_BIT         = 100e-12
+T_LEAD        = 1e-9
+T_RAMP        = 50e-12
+N_WARM        = 16                 # settling, not judged
+N_JUDGE       = 254                # two PRBS7 periods
+N_TAIL        = 2                  # lets the chain's delay pass
+N_BITS        = N_WARM + N_JUDGE + N_TAIL
+T_STOP        = T_LEAD + N_BITS * T_BIT
+AMP_PP_SOURCE = 19e-3              # EMF, at most 10 mVppd at the pins at every corner
+
+# longest line written, well inside what ngspice reads
+LINE_MAX      = 1000
 
 
-def bits(n=N_BITS):
-    """n bits of PRBS7, x^7 + x^6 + 1, seed all ones; each output bit is the one shifted in."""
-    state = 0x7F
+# ------------------------------------------------------------------------------
+# Sequences
+# ------------------------------------------------------------------------------
+def _lfsr(n, order):
+    """n bits of x^order + x^(order - 1) + 1, seed all ones. Each output bit is the one shifted in."""
+    mask = (1 << order) - 1
+    state = mask
     out = np.empty(n, dtype=bool)
     for k in range(n):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         out[k] = new
     return out
 
 
+def bits(n=N_BITS):
+    """n bits of PRBS7, x^7 + x^6 + 1."""
+    return _lfsr(n, 7)
+
+
+def bits15(n):
+    """n bits of PRBS15, x^15 + x^14 + 1."""
+    return _lfsr(n, 15)
+
+
 def judged():
-    """Indices of the judged bits."""
+    """Indices of the judged bits of the prbs bench."""
     return np.arange(N_WARM, N_WARM + N_JUDGE)
 
 
-def waveform(seq, level):
+# ------------------------------------------------------------------------------
+# PWL sources
+# ------------------------------------------------------------------------------
+def waveform(seq, level, *, t_lead=T_LEAD, t_bit=T_BIT, t_ramp=T_RAMP):
     """PWL corner points (times, values) of a +-level signal carrying seq ('1' = +level)."""
-    half = T_RAMP / 2
-    v = np.where(seq, level, -level)
-    times, values = [0.0, T_LEAD - half, T_LEAD + half], [0.0, 0.0, v[0]]
-    for k in range(1, len(seq)):
-        if v[k] != v[k - 1]:
-            tb = T_LEAD + k * T_BIT
-            times += [tb - half, tb + half]
-            values += [v[k - 1], v[k]]
-    return np.array(times), np.array(values)
+    seq = np.asarray(seq)
+    if seq.ndim != 1 or len(seq) == 0 or not np.all((seq == 0) | (seq == 1)):
+        raise ValueError("seq must be a non-empty 1-D sequence of 0 and 1")
+    if not (np.isfinite(level) and level > 0):
+        raise ValueError(f"level {level} must be positive")
+    if not (0 < t_ramp < t_bit and t_lead > t_ramp / 2 and np.isfinite(t_bit + t_lead)):
+        raise ValueError("the ramp must be shorter than a bit, and half of it shorter than the lead-in")
+
+    half = t_ramp / 2
+    v = np.where(seq.astype(bool), level, -level)
+    edges = np.nonzero(v[1:] != v[:-1])[0] + 1
+    times = np.empty(3 + 2 * len(edges))
+    values = np.empty_like(times)
+    times[:3] = 0.0, t_lead - half, t_lead + half
+    values[:3] = 0.0, 0.0, v[0]
+    boundary = t_lead + edges * t_bit
+    times[3::2], times[4::2] = boundary - half, boundary + half
+    values[3::2], values[4::2] = v[edges - 1], v[edges]
+    return times, values
+
+
+def pwl_sources(seq, amp_pp, *, t_lead=T_LEAD, t_bit=T_BIT, t_ramp=T_RAMP, per_line=None):
+    """Lines of vdata_p and vdata_n, each side +-amp_pp/4 around 0 in antiphase (amp_pp is the
+    differential EMF, peak-peak). A continuation line holds at most per_line points (no limit
+    when None) and never more than LINE_MAX characters."""
+    t, v = waveform(seq, amp_pp / 4, t_lead=t_lead, t_bit=t_bit, t_ramp=t_ramp)
+    lines = []
+    for name, node, sign in (("vdata_p", "datap", 1), ("vdata_n", "datan", -1)):
+        lines.append(f"{name} {node} 0 pwl(")
+        line, width = [], 1
+        for ti, vi in zip(t, v):
+            point = f"{ti:.12g} {sign * vi + 0.0:.6g}"
+            full = per_line is not None and len(line) == per_line
+            if line and (full or width + 1 + len(point) > LINE_MAX):
+                lines.append("+ " + " ".join(line))
+                line, width = [], 1
+            line.append(point)
+            width += 1 + len(point)
+        lines.append("+ " + " ".join(line))
+        lines.append("+ )")
+    return lines
 
 
 def pwl_lines(amp_pp_at_source=AMP_PP_SOURCE, per_line=10):
-    """Lines of the include file: vdata_p and vdata_n, each side +-amp/4 around 0 (antiphase)."""
-    t, v = waveform(bits(), amp_pp_at_source / 4)
-    lines = ["* PRBS7 (x^7 + x^6 + 1, seed all ones) at 10 Gb/s, 30 ps 20-80 % edges, "
-             f"{amp_pp_at_source * 1e3:g} mVppd source EMF.",
-             "* Generated by `python3 -m ruspeak.prbs`: do not edit."]
-    for name, node, sign in (("vdata_p", "datap", 1), ("vdata_n", "datan", -1)):
-        lines.append(f"{name} {node} 0 pwl(")
-        for i in range(0, len(t), per_line):
-            pts = " ".join(f"{ti:.12g} {sign * vi + 0.0:.6g}" for ti, vi in zip(t[i:i + per_line], v[i:i + per_line]))
-            lines.append(f"+ {pts}")
-        lines.append("+ )")
-    return lines
+    """Lines of the prbs bench's include file."""
+    header = ["* PRBS7 (x^7 + x^6 + 1, seed all ones) at 10 Gb/s, 30 ps 20-80 % edges, "
+              f"{amp_pp_at_source * 1e3:g} mVppd source EMF.",
+              "* Generated by `python3 -m ruspeak.prbs`: do not edit."]
+    return header + pwl_sources(bits(), amp_pp_at_source, per_line=per_line)
 
 
 if __name__ == "__main__":

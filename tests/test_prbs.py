@@ -1,4 +1,6 @@
-"""ruspeak.prbs: the PRBS7 sequence, its timing and the bench's include file."""
+# ==============================================================================
+# test_prbs.py  PRBS7 and PRBS15 sequences and their PWL sources
+# ==============================================================================
 import re
 import shutil
 import subprocess
@@ -19,6 +21,33 @@ def test_prbs7_sequence():
     assert list(b[:8]) == [0, 0, 0, 0, 0, 0, 1, 0]               # seed all ones: 1^1 six times, then 1
     runs = [len(r) for r in re.findall(r"1+|0+", "".join(map(str, b[:127])) * 2)]
     assert max(runs) == 7
+
+
+def test_prbs15_sequence():
+    period = 32767
+    b = prbs.bits15(2 * period).astype(int)
+    one = b[:period]
+    assert np.array_equal(one, b[period:])
+    # a shorter period would divide 32767 (7 x 31 x 151)
+    assert all(not np.array_equal(one, np.roll(one, k)) for k in (1, 7, 31, 151, 217, 1057, 4681))
+    assert one.sum() == 16384 and period - one.sum() == 16383
+    assert np.array_equal(b[15:], b[:-15] ^ b[1:-14])           # b[n] = b[n-15] ^ b[n-14]
+    runs = re.findall(r"1+|0+", "".join(map(str, one)) * 2)
+    assert max(len(r) for r in runs if r[0] == "1") == 15
+    assert max(len(r) for r in runs if r[0] == "0") == 14
+    assert np.count_nonzero(one != np.roll(one, 1)) == 16384     # 2^14 runs a period
+
+
+def test_prbs15_first_bits():
+    # With the seed all ones, b[n] = 1 ^ 1 = 0 for n < 14 and b[14] = 1 ^ b[0] = 1. After that
+    # b[n] = b[n-15] ^ b[n-14] stays 0 until b[28] = b[13] ^ b[14].
+    assert list(prbs.bits15(20).astype(int)) == [0] * 14 + [1] + [0] * 5
+    assert list(prbs.bits15(30).astype(int)[20:]) == [0] * 8 + [1, 1]
+
+
+def test_prbs7_unchanged_by_prbs15():
+    assert not np.array_equal(prbs.bits(300), prbs.bits15(300))
+    assert list(prbs.bits(8).astype(int)) == [0, 0, 0, 0, 0, 0, 1, 0]
 
 
 def test_timing_constants():
@@ -91,3 +120,65 @@ def test_include_runs_in_ngspice(tmp_path):
     t, vo, b = d["time"], d["vo"], prbs.bits()
     assert eye.errors(t, vo, b, 0.0) == 0
     assert eye.swing_mvppd(t, vo, b, 0.0) == pytest.approx(19.0, rel=1e-6)
+
+
+def test_pwl_sources_of_a_short_sequence():
+    # 1 1 0 1 0 0 at 8 mVppd EMF (+-2 mV a side) has edges at bits 2, 3 and 4
+    lines = prbs.pwl_sources([1, 1, 0, 1, 0, 0], 8e-3)
+    assert lines[:2] == ["vdata_p datap 0 pwl(",
+                         "+ 0 0 9.75e-10 0 1.025e-09 0.002 1.175e-09 0.002 1.225e-09 -0.002 1.275e-09 -0.002 "
+                         "1.325e-09 0.002 1.375e-09 0.002 1.425e-09 -0.002"]
+    src = parse_include(lines)
+    (_, tp, vp), (_, tn, vn) = src["vdata_p"], src["vdata_n"]
+    assert np.array_equal(tp, tn) and np.array_equal(vn, -vp)
+
+    # lead-in 0.5 ns, bit time 200 ps, ramp 40 ps
+    src = parse_include(prbs.pwl_sources([0, 0, 1, 0], 20e-3, t_lead=0.5e-9, t_bit=200e-12, t_ramp=40e-12))
+    _, tp, vp = src["vdata_p"]
+    assert np.allclose(tp * 1e12, [0, 480, 520, 880, 920, 1080, 1120], rtol=0, atol=1e-6)
+    assert np.allclose(vp * 1e3, [0, 0, -5, -5, 5, 5, -5], rtol=0, atol=1e-9)
+
+
+def test_pwl_sources_of_a_long_record():
+    b = prbs.bits15(12000)
+    lines = prbs.pwl_sources(b, 19e-3)
+    assert max(len(line) for line in lines) <= prbs.LINE_MAX
+    assert len(lines) < 600                                      # packed, not 10 points a line
+    src = parse_include(lines)
+    _, tp, vp = src["vdata_p"]
+    transitions = np.count_nonzero(b[1:] != b[:-1])
+    assert 5800 < transitions < 6200 and len(tp) == 3 + 2 * transitions
+    t, v = prbs.waveform(b, 19e-3 / 4)
+    assert np.allclose(tp, t, rtol=1e-11, atol=0) and np.array_equal(vp, v)
+
+    short = prbs.pwl_sources(b[:500], 19e-3, per_line=7)
+    assert max(len(line[1:].replace(")", "").split()) for line in short if line.startswith("+")) == 14
+
+
+@pytest.mark.parametrize("kwargs", [dict(seq=[]), dict(seq=[0, 2, 1]), dict(seq=[[0, 1]]),
+                                    dict(amp_pp=0.0), dict(amp_pp=np.nan), dict(t_ramp=100e-12),
+                                    dict(t_ramp=0.0), dict(t_lead=20e-12)])
+def test_pwl_sources_refuses_garbled_input(kwargs):
+    args = dict(seq=[0, 1, 1, 0], amp_pp=10e-3) | kwargs
+    with pytest.raises(ValueError):
+        prbs.pwl_sources(args.pop("seq"), args.pop("amp_pp"), **args)
+
+
+def test_long_include_runs_in_ngspice(tmp_path):
+    # the packed lines of a 3000-bit PRBS15 as ngspice reads them
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    n = 3000
+    b = prbs.bits15(n)
+    stop = prbs.T_LEAD + n * prbs.T_BIT
+    (tmp_path / "prbs15_src.inc").write_text("* PRBS15\n" + "\n".join(prbs.pwl_sources(b, 19e-3)) + "\n")
+    (tmp_path / "deck.cir").write_text(
+        "* reads the PRBS15 include\n.include prbs15_src.inc\nrp datap 0 1meg\nrn datan 0 1meg\n"
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+        f"tran 10p {stop:.6g}\nlet vo = v(datap) - v(datan)\nwrdata out.txt vo\n.endc\n.end\n")
+    run = subprocess.run([ngspice, "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    d = wrdata.read(tmp_path / "out.txt")
+    frame = dict(warm=0, judge=n)
+    assert eye.errors(d["time"], d["vo"], b, 0.0, **frame) == 0
+    assert eye.eye_height_mv(d["time"], d["vo"], b, 0.0, **frame) == pytest.approx(19.0, rel=1e-6)
