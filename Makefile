@@ -21,7 +21,12 @@ deps:
 benches/prbs7_src.inc: ruspeak/prbs.py
 	$(PYTHON) -m ruspeak.prbs > $@.tmp && mv $@.tmp $@
 
-build: cells/ctrl.spice benches/prbs7_src.inc
+# the behavioural stage, compiled for ngspice
+build/model/ruspeak_stage.osdi: model/ruspeak_stage.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+build: cells/ctrl.spice benches/prbs7_src.inc build/model/ruspeak_stage.osdi
 
 # the drawn core: Magic draws gain_chain from the kit's generators, then KLayout adds the
 # resistor layers that Magic's GDS lacks

@@ -1,3 +1,6 @@
+# ==============================================================================
+# coils.py  peaking-coil sizing for m = 3.1
+# ==============================================================================
 """Peaking-coil sizing for m = 3.1 on the whole node capacitance (review R3).
 
 Each stage is measured unpeaked (coils near zero) in the whole chain, so its node carries its

@@ -1,3 +1,6 @@
+# ==============================================================================
+# loop.py  offset-loop gain by double injection
+# ==============================================================================
 """Loop gain of the offset-cancellation loop by Middlebrook's double injection (review R6).
 
 The loop is broken at one point (the filter output) in both legs at once, with antiphase probes,

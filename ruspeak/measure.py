@@ -1,3 +1,6 @@
+# ==============================================================================
+# measure.py  small-signal figures of the ac bench
+# ==============================================================================
 """Small-signal figures of the ac bench.
 
 Each function takes the frequency array f (Hz, rising) and complex responses, returns one float,

@@ -1,3 +1,6 @@
+# ==============================================================================
+# peaking.py  closed-form shunt-peaked stage
+# ==============================================================================
 """The closed-form shunt-peaked stage: load R in series with L, shunted by the node's C.
 
   Z(s) = R (1 + s L/R) / (1 + s R C + s^2 L C),   m = R C / (L/R) = R^2 C / L.

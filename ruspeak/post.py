@@ -1,3 +1,6 @@
+# ==============================================================================
+# post.py  post-processing of the decks
+# ==============================================================================
 """Post-processing of the ac, loop and prbs benches: `python3 -m ruspeak.post ac|loop|prbs`.
 
 Reads the bench's wrdata files from $SIGNOFF_DIR (or --dir) and prints each figure as

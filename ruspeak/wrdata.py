@@ -1,3 +1,6 @@
+# ==============================================================================
+# wrdata.py  strict reader for ngspice wrdata tables
+# ==============================================================================
 """Strict reader for ngspice `wrdata` tables.
 
 The benches write them with `set wr_singlescale`, `set wr_vecnames` and `option numdgt=12`: one

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_coils.py  tests of the coil sizing
+# ==============================================================================
 """Coil sizing: known RC stages give back their C, the m = 3.1 coil and its m."""
 import math
 import subprocess

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_ctrl_fault.py  tests of the control logic bench
+# ==============================================================================
 """The control logic's Icarus bench passes the clean RTL and catches a planted bug.
 
 Runs tb/run_ctrl.sh (RTL and gate netlist). Nothing here is skipped: without iverilog, vvp or

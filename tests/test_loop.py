@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_loop.py  tests of the loop-gain measure
+# ==============================================================================
 """ruspeak.loop: Middlebrook double injection on a loop model with known T, and the margin measures.
 
 The model at the break: the drive side is a Thevenin source E = -A(s) v_load behind Zs, the load

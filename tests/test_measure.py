@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_measure.py  tests of the ac figures
+# ==============================================================================
 """ruspeak.measure: ac figures on responses with known answers (20 points a decade, as a bench sweeps)."""
 import numpy as np
 import pytest

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_peaking.py  tests of the closed-form peaked stage
+# ==============================================================================
 """ruspeak.peaking: the closed-form shunt-peaked stage, and the measures run on it."""
 import numpy as np
 import pytest

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_post.py  tests of the bench post-processing
+# ==============================================================================
 """ruspeak.post run as the benches run it, in a subprocess, on files written here from known responses."""
 import os
 import subprocess

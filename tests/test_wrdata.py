@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_wrdata.py  tests of the wrdata reader
+# ==============================================================================
 """ruspeak.wrdata: the ngspice wrdata reader, on a real ngspice table and on garbled files."""
 import os
 

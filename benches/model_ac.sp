@@ -1,0 +1,30 @@
+Ruspeak model bench: small-signal response of the fitted model chain
+* ==============================================================================
+* model_ac.sp  the Verilog-A chain's response, as the ac bench
+* ==============================================================================
+
+* source: 50 ohm a side at the input's common mode
+vsp sp 0 dc {vdd} ac 0.5 0
+vsn sn 0 dc {vdd} ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+xmodel inp inn outp outn ruspeak_model
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+foreach run 1 2
+  if $run = 1
+    ac dec 40 10e6 40e9
+    set tag = main
+  else
+    ac lin 2 100e6 5e9
+    set tag = edges
+  end
+  let vo = v(outp) - v(outn)
+  let vi = v(inp) - v(inn)
+  wrdata model_{$tag}.txt vo vi
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+// ==============================================================================
+// ruspeak_stage.va  one limiting shunt-peaked stage
+// ==============================================================================
+//
+// Parameters
+//   a0     small-signal gain, differential                  V/V
+//   vlim   limited output swing, differential peak          V
+//   fp     pole of the peaked node, 1 / (2 pi R C)          Hz
+//   fz     zero of the peaking coil, R / (2 pi L)           Hz
+//   fp2    second pole, after the peaked node               Hz
+//   vcmi   input common mode                                V
+//   vcmo   output common mode                               V
+//   rin    input resistance, each side to vcmi              ohm
+//   cin    input capacitance, each side to ground           F
+//
+// Equations, with the load normalised to R = 1 ohm
+//   u      = vlim tanh(a0 vid / vlim)                       limited drive current
+//   u      = C dv/dt + i_R                                  peaked node
+//   v      = i_R R + L di_R/dt                              load resistor and coil in series
+//   w      = v - C2 dw/dt                                   second pole, C2 = 1 / (2 pi fp2)
+//   H(s)   = a0 (1 + s/wz) / ((1 + s/wp + s^2/(wp wz)) (1 + s/wp2))
+//   vout   = vcmo +- w/2
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ruspeak_stage(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical pk, tap, coil, late;
+
+    parameter real a0   = 1.6    exclude 0;
+    parameter real vlim = 0.3    from (0:inf);
+    parameter real fp   = 8e9    from (0:inf);
+    parameter real fz   = 25e9   from (0:inf);
+    parameter real fp2  = 1e15   from (0:inf);
+    parameter real vcmi = 0.9;
+    parameter real vcmo = 0.9;
+    parameter real rin  = 1e12   from (0:inf);
+    parameter real cin  = 0      from [0:inf);
+
+    real c_node, l_coil, c_late, vid, u;
+
+    analog begin
+        c_node = 1.0 / (`M_TWO_PI * fp);
+        l_coil = 1.0 / (`M_TWO_PI * fz);
+        c_late = 1.0 / (`M_TWO_PI * fp2);
+
+        // input
+        I(inp) <+ (V(inp) - vcmi) / rin + cin * ddt(V(inp));
+        I(inn) <+ (V(inn) - vcmi) / rin + cin * ddt(V(inn));
+
+        // limiting pair
+        vid = V(inp, inn);
+        u = vlim * tanh(a0 * vid / vlim);
+
+        // peaked node: drive, node capacitance, load resistor
+        I(pk) <+ -u + c_node * ddt(V(pk));
+        I(pk, tap) <+ V(pk, tap);
+
+        // coil: the potential of node coil is the coil current
+        I(tap) <+ V(coil);
+        I(coil) <+ l_coil * ddt(V(coil)) - V(tap);
+
+        // second pole
+        I(late) <+ V(late) - V(pk) + c_late * ddt(V(late));
+
+        // output
+        V(outp) <+ vcmo + 0.5 * V(late);
+        V(outn) <+ vcmo - 0.5 * V(late);
+    end
+endmodule

@@ -1,0 +1,277 @@
+# ==============================================================================
+# model_bench.py  the model bench: fit, agreement and long eyes
+# ==============================================================================
+"""The model bench: fits the Verilog-A chain at the corner being run and compares it with the
+transistors. `python3 -m ruspeak.model_bench` is signoff's command for the bench `model`.
+
+It runs, in $SIGNOFF_DIR and one after another: the open chain's stage runs
+(benches/model_stages.sp), the transistor chain's own ac deck (benches/ac.sp) and noise deck
+(benches/noise.sp), then the fitted model's ac and long PRBS decks. Every figure goes to stdout as
+`name = number`; any failed run or fit exits non-zero.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import eye, fit, measure, prbs, wrdata
+try:
+    from . import noise
+except ImportError:
+    noise = None
+
+OSDI = "build/model/ruspeak_stage.osdi"
+STAGES = 11                    # term_in, nine gain cells, driver
+F_NYQUIST = 7.5e9              # noise is integrated and injected up to here
+T_HOLD = 20e-12                # sample time of the injected noise
+LONG7_PERIODS = 20             # noiseless PRBS7 record
+LONG15_BITS = 12000            # PRBS15 record with input noise
+WARM = 16                      # bits before the judged ones
+TAIL = 4                       # bits after them, for the chain's delay
+
+
+# ---- decks -----------------------------------------------------------------------
+
+def _pins_without_cells(root):
+    """benches/pins.inc without its standard-cell include: the bench's netlist has the cells."""
+    with open(os.path.join(root, "benches", "pins.inc")) as fh:
+        return [ln.rstrip("\n") for ln in fh if not re.match(r"\s*\.include\s+sg13g2_stdcell", ln, re.I)]
+
+
+def write_deck(body, path, root, header, netlist, extra=(), values=None):
+    """A runnable copy of a committed deck: its title, the corner's header and netlist, then the
+    body with $ROOT and every $NAME of values resolved and pins.inc inlined."""
+    values = dict(values or {}, ROOT=root)
+    with open(os.path.join(root, body)) as fh:
+        lines = fh.read().splitlines()
+    out = [lines[0], f".include {header}"]
+    if netlist:
+        out.append(f".include {netlist}")
+    out += list(extra)
+    for ln in lines[1:]:
+        if re.match(r"\s*\.include\s+\$ROOT/benches/pins\.inc\s*$", ln):
+            out += _pins_without_cells(root)
+            continue
+        for name, value in values.items():
+            ln = ln.replace("$" + name, str(value))
+        out.append(ln)
+    with open(path, "w") as fh:
+        fh.write("\n".join(out) + "\n")
+
+
+def run(deck, folder, log):
+    """ngspice in batch mode; a non-zero exit or an error line in the log fails the bench."""
+    with open(os.path.join(folder, log), "w") as fh:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, log)) as fh:
+        text = fh.read()
+    bad = [ln for ln in text.splitlines() if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|"
+                                                         r"timestep too small|singular matrix", ln, re.I)]
+    if rc != 0 or bad:
+        raise RuntimeError(f"{deck}: ngspice exit {rc}; " + "; ".join(bad[:3]))
+
+
+# ---- fit -------------------------------------------------------------------------
+
+def _stage_columns(data):
+    cols = [f"s{k}" for k in range(STAGES + 1)]
+    for c in cols:
+        if c not in data:
+            raise ValueError(f"stage run: no column {c}")
+    return [data[c] for c in cols]
+
+
+def fit_stages(folder):
+    """Model cards from the stage runs, and one line of fit errors per stage for the log."""
+    ac = wrdata.read(os.path.join(folder, "stages_ac.txt"))
+    f = ac["frequency"]
+    nodes = _stage_columns(ac)
+    dc = [wrdata.read(os.path.join(folder, f"stages_{tag}.txt")) for tag in ("fine", "wide")]
+    dc_nodes = [_stage_columns(d) for d in dc]
+    cm = wrdata.read(os.path.join(folder, "stages_cm.txt"))
+    rin, cin, rcin, in_err = fit.fit_input(f, nodes[0])
+    stages, report = [], [f"input rin={rin:.4g} cin={cin:.4g} rcin={rcin:.4g} err={in_err:.2%}"]
+    for k in range(STAGES):
+        a0, fp, fz, fp2, ac_err = fit.fit_stage_ac(f, nodes[k + 1] / nodes[k])
+        x = np.concatenate([d[k] for d in dc_nodes])
+        y = np.concatenate([d[k + 1] for d in dc_nodes])
+        a0_dc = fit.small_signal_gain(x, y)
+        if abs(a0_dc / a0 - 1) > fit.MAX_AC_ERROR:
+            raise ValueError(f"stage{k}: DC gain {a0_dc:.4g} and AC gain {a0:.4g} disagree")
+        vlim, flat, dc_err = fit.fit_limit(x, y, a0)
+        p = {"a0": a0, "vlim": vlim, "fp": fp, "fz": fz, "fp2": fp2,
+             "vcmi": float(cm[f"c{k}"][0]), "vcmo": float(cm[f"c{k + 1}"][0])}
+        if k == 0:
+            p.update(rin=rin, cin=cin, rcin=rcin)
+        stages.append(p)
+        report.append(f"stage{k} a0={a0:.4g} (dc {a0_dc:.4g}) vlim={vlim:.4g} fp={fp:.4g} fz={fz:.4g} fp2={fp2:.4g} "
+                      f"m={fz / fp:.3g} ac_err={ac_err:.2%} dc_err={dc_err:.2%} "
+                      f"{'flat' if flat else 'still rising'} at the last point")
+    return stages, report
+
+
+# ---- stimulus ----------------------------------------------------------------------
+
+def noise_sigma(folder):
+    """(sigma, vn_in): the injected EMF noise's sample deviation, sized so that white noise
+    through the transistor chain's own gain gives its .noise output integrated to F_NYQUIST, and
+    the input-referred noise at the pins."""
+    d = wrdata.read(os.path.join(folder, "noise_spec.txt"))
+    a = wrdata.read(os.path.join(folder, "noise_ac.txt"))
+    f, onoise = d["frequency"], d["onoise"]
+    if not np.allclose(a["frequency"], f, rtol=1e-9):
+        raise ValueError("noise and ac sweeps differ")
+    h_emf = a["vo"]
+    out2 = noise.integrated_rms(f, onoise, f[0], F_NYQUIST) ** 2
+    gain2 = noise.integrated_rms(f, np.abs(h_emf), f[0], F_NYQUIST) ** 2
+    density = out2 / gain2                               # V^2/Hz at the EMF, one-sided
+    sigma = np.sqrt(density / (2 * T_HOLD))              # sample-and-hold white noise
+    return float(sigma), noise.vn_in_uv(f, onoise, a["vo"] / a["vi"], F_NYQUIST)
+
+
+def write_source(path, seq, sigma=0.0):
+    """PWL data sources (19 mVppd EMF, as the prbs bench) and, with sigma, a seeded noise source
+    in series with the positive side's EMF."""
+    lines = prbs.pwl_sources(seq, prbs.AMP_PP_SOURCE)
+    if sigma:
+        lines.append(f"vnoise datap_n datap dc 0 trrandom(2 {T_HOLD:.6g} 0 {sigma:.6g} 0)")
+    else:
+        lines.append("vnoise datap_n datap dc 0")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+# ---- bench -------------------------------------------------------------------------
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m ruspeak.model_bench",
+                            description=__doc__.splitlines()[0]).parse_args(argv)
+    root = os.getcwd()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as err:
+        print(f"model bench: {err.args[0]} is not set", file=sys.stderr)
+        return 2
+    osdi = os.path.join(root, OSDI)
+    figures = []
+    try:
+        if not os.path.isfile(osdi):
+            raise FileNotFoundError(f"{OSDI} is not built (make build)")
+
+        # transistors: stage runs, chain ac, chain noise
+        for body, deck in (("benches/model_stages.sp", "stages.sp"), ("benches/ac.sp", "chain_ac.sp"),
+                           ("benches/noise.sp", "chain_noise.sp")):
+            write_deck(body, os.path.join(folder, deck), root, header, netlist)
+            run(deck, folder, deck.replace(".sp", ".log"))
+        f_tr, h_tr = _chain_ac(folder, "ac_main.txt", "ac_edges.txt")
+        stages, report = fit_stages(folder)
+        with open(os.path.join(folder, "fit.log"), "w") as fh:
+            fh.write("\n".join(report) + "\n")
+        with open(os.path.join(folder, "stages.inc"), "w") as fh:
+            fh.write("* fitted at corner %s by ruspeak.model_bench\n" % os.environ.get("SIGNOFF_CORNER", "?"))
+            fh.write("\n".join(fit.model_cards(stages)) + "\n")
+        sigma, vn_in = noise_sigma(folder)
+
+        # model: ac, long PRBS7, PRBS15 with noise
+        extra = [f".include {os.path.join(root, 'model', 'ruspeak_model.spice')}", ".include stages.inc"]
+        osdi_line = [f"pre_osdi {osdi}"]
+        write_deck("benches/model_ac.sp", os.path.join(folder, "model_ac.sp"), root, header, None, extra)
+        _insert_control(os.path.join(folder, "model_ac.sp"), osdi_line)
+        run("model_ac.sp", folder, "model_ac.log")
+        f_m, h_m = _chain_ac(folder, "model_main.txt", "model_edges.txt")
+
+        bw_tr, bw_m = measure.bw_ghz(f_tr, h_tr), measure.bw_ghz(f_m, h_m)
+        figures += [("tr_gain_db", measure.gain_db(f_tr, h_tr)), ("tr_bw_ghz", bw_tr),
+                    ("model_gain_db", measure.gain_db(f_m, h_m)), ("model_bw_ghz", bw_m),
+                    ("model_peaking_db", measure.peaking_db(f_m, h_m)),
+                    ("model_gd_var_ps", measure.gd_var_ps(f_m, h_m)),
+                    ("bw_err_pct", abs(bw_m / bw_tr - 1) * 100)]
+
+        seq7 = prbs.bits(WARM + 127 * LONG7_PERIODS + TAIL)
+        seq15 = prbs.bits15(WARM + LONG15_BITS + TAIL)
+        for tag, seq, sg in (("p7", seq7, 0.0), ("p15", seq15, sigma)):
+            write_source(os.path.join(folder, f"src_{tag}.inc"), seq, sg)
+            stop = prbs.T_LEAD + len(seq) * prbs.T_BIT
+            write_deck("benches/model_prbs.sp", os.path.join(folder, f"model_{tag}.sp"), root, header, None,
+                       extra + [f".include src_{tag}.inc"], values={"TSTOP": f"{stop:.6g}", "TAG": tag})
+            _insert_control(os.path.join(folder, f"model_{tag}.sp"), osdi_line)
+            run(f"model_{tag}.sp", folder, f"model_{tag}.log")
+
+        # The noisy record is judged at the noiseless record's delay: a delay searched on noise
+        # rides on the noise.
+        p7, delay = _eyes(folder, "p7", seq7, "")
+        p15, _ = _eyes(folder, "p15", seq15, "15", delay, os.path.join(folder, "eye15.png"))
+        figures += p7 + p15 + [("delay_ps", delay * 1e12)]
+        figures += [("vn_in_uv", vn_in), ("noise_sigma_uv", sigma * 1e6)]
+    except (OSError, ValueError, RuntimeError) as err:
+        for name, value in figures:
+            print(f"{name} = {_fmt(value)}")
+        print(f"model bench: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"model bench: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {_fmt(value)}")
+    return 0
+
+
+def _insert_control(path, lines):
+    with open(path) as fh:
+        text = fh.read()
+    if "\n.control\n" not in text:
+        raise ValueError(f"{path}: no .control section")
+    with open(path, "w") as fh:
+        fh.write(text.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n", 1))
+
+
+def _chain_ac(folder, main, edges):
+    m = wrdata.read(os.path.join(folder, main))
+    e = wrdata.read(os.path.join(folder, edges))
+    f = np.concatenate([m["frequency"], e["frequency"]])
+    h = np.concatenate([m["vo"] / m["vi"], e["vo"] / e["vi"]])
+    f, idx = np.unique(f, return_index=True)
+    return f, h[idx]
+
+
+def _eyes(folder, tag, seq, suffix, delay=None, plot=None):
+    """Eye figures of one record and the delay they were taken at."""
+    d = wrdata.read(os.path.join(folder, f"model_{tag}.txt"))
+    t, vo = d["time"], d["vo"]
+    frame = dict(warm=WARM, judge=len(seq) - WARM - TAIL)
+    if delay is None:
+        delay = eye.delay_ps(t, vo, seq, **frame) * 1e-12
+    out = [(f"eye{suffix}_ui", eye.eye_ui(t, vo, seq, delay, **frame)),
+           (f"eye{suffix}_height_mv", eye.eye_height_mv(t, vo, seq, delay, **frame)),
+           (f"errors{suffix}", eye.errors(t, vo, seq, delay, **frame)),
+           (f"swing{suffix}_mvppd", eye.swing_mvppd(t, vo, seq, delay, **frame))]
+    if plot:
+        plot_eye(plot, t, vo, delay, frame)
+    return out, delay
+
+
+def plot_eye(path, t, vo, delay, frame):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    phase, v = eye.fold(t, vo, delay, **frame)
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot(phase * 1e12, v * 1e3, lw=0.2, color="C0", alpha=0.4)
+    ax.set_xlabel("time in 2 UI (ps)")
+    ax.set_ylabel("vo (mV, differential)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def _fmt(x):
+    return np.format_float_positional(float(f"{x:.4g}"), trim="-")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
