@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import coils, eye, loop, measure, prbs, wrdata
+from . import coils, eye, loop, measure, noise, prbs, wrdata
 
 
 def _columns(path, names, complex_names=()):
@@ -26,13 +26,14 @@ def _columns(path, names, complex_names=()):
     return data
 
 
-def _with_edges(folder, names, complex_names):
+def _with_edges(folder, names, complex_names, stem="ac"):
     """The main sweep (ac_main.txt) with the band-edge points of ac_edges.txt put in its place,
-    so that 100 MHz and 5 GHz are simulated points and not interpolated ones."""
-    main = _columns(os.path.join(folder, "ac_main.txt"), names, complex_names)
-    edges = _columns(os.path.join(folder, "ac_edges.txt"), names, complex_names)
+    so that the band edges (100 MHz and 5 GHz) are simulated points and not interpolated ones.
+    The noise bench's files are noise_main.txt and noise_edges.txt (stem "noise")."""
+    main = _columns(os.path.join(folder, f"{stem}_main.txt"), names, complex_names)
+    edges = _columns(os.path.join(folder, f"{stem}_edges.txt"), names, complex_names)
     if set(main) != set(edges):
-        raise ValueError("ac_main.txt and ac_edges.txt hold different columns")
+        raise ValueError(f"{stem}_main.txt and {stem}_edges.txt hold different columns")
     f_main, f_edge = main["frequency"], edges["frequency"]
     keep = np.all(np.abs(f_main[:, None] / f_edge[None, :] - 1) > 1e-9, axis=1)
     order = np.argsort(np.concatenate([f_main[keep], f_edge]), kind="stable")
@@ -54,6 +55,20 @@ def _ac(folder):
             raise ValueError(f"ac.txt: column {n} is real, a complex vector is expected")
         figs.append((f"bw_{n}_ghz", lambda n=n: measure.bw_ghz(f, d[n] / d["vi"])))
     return figs, (f, h)
+
+
+def _noise(folder):
+    """Output noise density (onoise_spectrum, V/sqrt(Hz)) and the gain from the pins (vo / vi),
+    each with its 1 GHz and 7.5 GHz points simulated exactly."""
+    a = _with_edges(folder, ["frequency", "vo", "vi"], ["vo", "vi"])
+    n = _with_edges(folder, ["frequency", "onoise_spectrum"], [], stem="noise")
+    if np.iscomplexobj(n["onoise_spectrum"]):
+        raise ValueError("noise: column onoise_spectrum is complex, a real density is expected")
+    f_ac, h = a["frequency"], a["vo"] / a["vi"]
+    f, vn = n["frequency"], n["onoise_spectrum"]
+    return [("vn_in_uv", lambda: noise.input_referred_uv(f, vn, f_ac, h)),
+            ("vo_noise_mv", lambda: noise.output_mv(f, vn)),
+            ("gain_db", lambda: measure.gain_db(f_ac, h))], None
 
 
 def _coils(folder):
@@ -189,7 +204,7 @@ def _plot(mode, data, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils", "cell"])
+    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils", "cell", "noise"])
     ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
     args = ap.parse_args(argv)
@@ -198,10 +213,10 @@ def main(argv=None):
         print("ruspeak.post: SIGNOFF_DIR is not set and no --dir given", file=sys.stderr)
         return 2
     try:
-        if args.mode in ("coils", "cell"):
+        if args.mode in ("coils", "cell", "noise"):
             if args.plot:
                 raise ValueError(f"{args.mode} has no plot")
-            figs, data = {"coils": _coils, "cell": _cell}[args.mode](folder)
+            figs, data = {"coils": _coils, "cell": _cell, "noise": _noise}[args.mode](folder)
         else:
             figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
     except (OSError, ValueError) as err:
