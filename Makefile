@@ -3,13 +3,14 @@
 #   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
 #   make check   what CI runs: build everything, pytest, then `signoff run` on each
 #                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
+#   make plots   the datasheet's curves: ac at the five corners, the model's PRBS15 eye at tt
 #   make rules   LU.b and wide-metal spacing margins of the drawn core (GDS=path, RULES_CELL=top);
 #                make check runs it on build/layout/gain_chain.gds
 SHELL  := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build gen-check test sim check signoff pending rules layout layout-plot
+.PHONY: all deps build gen-check test sim plots check signoff pending rules layout layout-plot
 all: build
 
 include flow/ctrl.mk
@@ -62,6 +63,22 @@ sim: build
 	$(PYTHON) -m ruspeak.post ac --dir build/signoff/ruspeak.sim.ac/spec/ac/tt --plot doc/plots/ac_tt.png > /dev/null
 	$(PYTHON) -m ruspeak.post prbs --dir build/signoff/ruspeak.sim.prbs/spec/prbs/tt --plot doc/plots/eye_tt.png > /dev/null
 	@echo "plots: doc/plots/ac_tt.png doc/plots/eye_tt.png"
+
+# datasheet curves: each run is one bench at one corner, one after another
+# `signoff sim` exits non-zero when a row is missed at that corner (chain_bw_target at ss_hot), so
+# its status is not used here: the plot fails instead when a run left no data.
+CORNERS := tt ss_hot ss_hot_lowr ss_cold ff_cold
+plots: build layout
+	@mkdir -p doc/plots
+	@for c in $(CORNERS); do \
+	  rm -rf build/plots/ac_$$c; \
+	  signoff sim signoff/ruspeak.toml ac --corner $$c --out build/plots/ac_$$c > build/plots_ac_$$c.log; \
+	done; true
+	$(PYTHON) -m ruspeak.plots ac-corners doc/plots/ac_corners.png \
+	  $(foreach c,$(CORNERS),$(c)=build/plots/ac_$(c)/spec/ac/$(c))
+	rm -rf build/plots/model_tt
+	-signoff sim signoff/ruspeak.toml model --corner tt --out build/plots/model_tt > build/plots_model_tt.log
+	cp build/plots/model_tt/spec/model/tt/eye15.png doc/plots/eye_model_tt.png
 
 # own layout measurement: fails when it cannot measure or when any margin is negative
 GDS        ?= build/layout/gain_chain.gds

@@ -197,3 +197,10 @@ The table lists every finding with its failing case, severity, what was done and
      - term_in's load 142 ohm; the caps' comment corrected (0.58 fF/um, about 1.2 Cgd); loop pair
        resized (R22).
      - ``coils`` (r0_ohm), ``loop``.
+
+2. Later work
+-------------
+
+The behavioural model, its bench, the noise bench, the input-stress bench and the datasheet add
+benches, Python and documents but change no block, port, size or budget of the plan, so no review
+was run for them.

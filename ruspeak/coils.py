@@ -1,7 +1,7 @@
 # ==============================================================================
 # coils.py  peaking-coil sizing for m = 3.1
 # ==============================================================================
-"""Peaking-coil sizing for m = 3.1 on the whole node capacitance (review R3).
+"""Peaking-coil sizing for m = 3.1 on the whole node capacitance.
 
 Each stage is measured unpeaked (coils near zero) in the whole chain, so its node carries its
 real load: own drain and Cgd, the next stage's input with its Miller part, the rppd, the wire

@@ -12,7 +12,7 @@ from scipy.optimize import brentq, least_squares
 
 BAND_AC = (100e6, 10e9)        # the AC shape is fitted here, twice the 5 GHz row
 R_SOURCE = 50.0                # source resistance a side
-MAX_AC_ERROR = 0.05            # largest |fit / data - 1| accepted in BAND_AC
+MAX_AC_ERROR = 0.10            # beyond this |fit / data - 1| in BAND_AC the shape is no stage's
 MAX_DC_ERROR = 0.25            # largest |fit - y| over vlim accepted on the transfer
 FLAT_SHARE = 0.2               # end of the DC sweep where the transfer must be flat
 FLAT_SLOPE = 0.1               # flat: slope below this share of a0

@@ -1,7 +1,7 @@
 # ==============================================================================
 # loop.py  offset-loop gain by double injection
 # ==============================================================================
-"""Loop gain of the offset-cancellation loop by Middlebrook's double injection (review R6).
+"""Loop gain of the offset-cancellation loop by Middlebrook's double injection.
 
 The loop is broken at one point (the filter output) in both legs at once, with antiphase probes,
 so every quantity below is differential. At the break:

@@ -1,14 +1,9 @@
 # ==============================================================================
 # model_bench.py  the model bench: fit, agreement and long eyes
 # ==============================================================================
-"""The model bench: fits the Verilog-A chain at the corner being run and compares it with the
-transistors. `python3 -m ruspeak.model_bench` is signoff's command for the bench `model`.
-
-It runs, in $SIGNOFF_DIR and one after another: the open chain's stage runs
-(benches/model_stages.sp), the transistor chain's own ac deck (benches/ac.sp) and noise deck
-(benches/noise.sp), then the fitted model's ac and long PRBS decks. Every figure goes to stdout as
-`name = number`; any failed run or fit exits non-zero.
-"""
+"""`python3 -m ruspeak.model_bench`, signoff's command for the bench `model`. Each deck runs in
+its own folder under $SIGNOFF_DIR (stages, chain_ac, chain_noise, model); figures go to stdout as
+`name = number`, and a failed run or fit exits non-zero."""
 import argparse
 import os
 import re
@@ -17,16 +12,11 @@ import sys
 
 import numpy as np
 
-from . import eye, fit, measure, prbs, wrdata
-try:
-    from . import noise
-except ImportError:
-    noise = None
+from . import eye, fit, measure, noise, prbs, wrdata
 
 OSDI = "build/model/ruspeak_stage.osdi"
 STAGES = 11                    # term_in, nine gain cells, driver
-F_NYQUIST = 7.5e9              # noise is integrated and injected up to here
-T_HOLD = 20e-12                # sample time of the injected noise
+T_HOLD = 20e-12                # sample time of the injected noise, flat to 7.5 GHz within 0.6 dB
 LONG7_PERIODS = 20             # noiseless PRBS7 record
 LONG15_BITS = 12000            # PRBS15 record with input noise
 WARM = 16                      # bits before the judged ones
@@ -63,13 +53,15 @@ def write_deck(body, path, root, header, netlist, extra=(), values=None):
 
 
 def run(deck, folder, log):
-    """ngspice in batch mode; a non-zero exit or an error line in the log fails the bench."""
+    """ngspice in batch mode; a non-zero exit or an error line in the log fails the bench. A
+    singular matrix met while stepping gmin is a warning that source stepping recovers from, so
+    it is not counted; an operating point that no method finds ends in an error line."""
     with open(os.path.join(folder, log), "w") as fh:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, log)) as fh:
         text = fh.read()
     bad = [ln for ln in text.splitlines() if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|"
-                                                         r"timestep too small|singular matrix", ln, re.I)]
+                                                         r"timestep too small", ln, re.I)]
     if rc != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice exit {rc}; " + "; ".join(bad[:3]))
 
@@ -85,7 +77,8 @@ def _stage_columns(data):
 
 
 def fit_stages(folder):
-    """Model cards from the stage runs, and one line of fit errors per stage for the log."""
+    """Model cards from the stage runs, one line of fit errors per stage for the log, and the
+    largest misfit of a stage's AC shape."""
     ac = wrdata.read(os.path.join(folder, "stages_ac.txt"))
     f = ac["frequency"]
     nodes = _stage_columns(ac)
@@ -94,8 +87,10 @@ def fit_stages(folder):
     cm = wrdata.read(os.path.join(folder, "stages_cm.txt"))
     rin, cin, rcin, in_err = fit.fit_input(f, nodes[0])
     stages, report = [], [f"input rin={rin:.4g} cin={cin:.4g} rcin={rcin:.4g} err={in_err:.2%}"]
+    worst = in_err
     for k in range(STAGES):
         a0, fp, fz, fp2, ac_err = fit.fit_stage_ac(f, nodes[k + 1] / nodes[k])
+        worst = max(worst, ac_err)
         x = np.concatenate([d[k] for d in dc_nodes])
         y = np.concatenate([d[k + 1] for d in dc_nodes])
         a0_dc = fit.small_signal_gain(x, y)
@@ -110,26 +105,28 @@ def fit_stages(folder):
         report.append(f"stage{k} a0={a0:.4g} (dc {a0_dc:.4g}) vlim={vlim:.4g} fp={fp:.4g} fz={fz:.4g} fp2={fp2:.4g} "
                       f"m={fz / fp:.3g} ac_err={ac_err:.2%} dc_err={dc_err:.2%} "
                       f"{'flat' if flat else 'still rising'} at the last point")
-    return stages, report
+    return stages, report, worst
 
 
 # ---- stimulus ----------------------------------------------------------------------
 
 def noise_sigma(folder):
-    """(sigma, vn_in): the injected EMF noise's sample deviation, sized so that white noise
-    through the transistor chain's own gain gives its .noise output integrated to F_NYQUIST, and
-    the input-referred noise at the pins."""
-    d = wrdata.read(os.path.join(folder, "noise_spec.txt"))
-    a = wrdata.read(os.path.join(folder, "noise_ac.txt"))
-    f, onoise = d["frequency"], d["onoise"]
-    if not np.allclose(a["frequency"], f, rtol=1e-9):
-        raise ValueError("noise and ac sweeps differ")
-    h_emf = a["vo"]
-    out2 = noise.integrated_rms(f, onoise, f[0], F_NYQUIST) ** 2
-    gain2 = noise.integrated_rms(f, np.abs(h_emf), f[0], F_NYQUIST) ** 2
+    """(sigma, vn_in): the deviation of the injected EMF noise's samples and the input-referred
+    noise at the pins (uV), from the noise deck's run in folder. The injected noise is white over
+    noise.BAND with the density that, through the transistor chain's own gain from the EMF, gives
+    its .noise output over that band."""
+    f, vn = _joined(folder, "noise", "onoise_spectrum")
+    f_ac, h_emf = _joined(folder, "ac", "vo")
+    _, vi = _joined(folder, "ac", "vi")
+    # ngspice steps its noise and ac sweeps a little apart: the gain is read on the noise points
+    if f_ac[0] > f[0] * (1 + 1e-6) or f_ac[-1] < f[-1] * (1 - 1e-6):
+        raise ValueError("the noise deck's ac sweep does not span its noise sweep")
+    gain = np.exp(np.interp(np.log(f), np.log(f_ac), np.log(np.abs(h_emf))))
+    out2 = noise.rms(f, vn, *noise.BAND) ** 2
+    gain2 = noise.rms(f, gain, *noise.BAND) ** 2
     density = out2 / gain2                               # V^2/Hz at the EMF, one-sided
-    sigma = np.sqrt(density / (2 * T_HOLD))              # sample-and-hold white noise
-    return float(sigma), noise.vn_in_uv(f, onoise, a["vo"] / a["vi"], F_NYQUIST)
+    sigma = np.sqrt(density / (2 * T_HOLD))              # sampled and held every T_HOLD
+    return float(sigma), noise.input_referred_uv(f, vn, f_ac, h_emf / vi)
 
 
 def write_source(path, seq, sigma=0.0):
@@ -163,51 +160,56 @@ def main(argv=None):
         if not os.path.isfile(osdi):
             raise FileNotFoundError(f"{OSDI} is not built (make build)")
 
-        # transistors: stage runs, chain ac, chain noise
-        for body, deck in (("benches/model_stages.sp", "stages.sp"), ("benches/ac.sp", "chain_ac.sp"),
-                           ("benches/noise.sp", "chain_noise.sp")):
-            write_deck(body, os.path.join(folder, deck), root, header, netlist)
-            run(deck, folder, deck.replace(".sp", ".log"))
-        f_tr, h_tr = _chain_ac(folder, "ac_main.txt", "ac_edges.txt")
-        stages, report = fit_stages(folder)
-        with open(os.path.join(folder, "fit.log"), "w") as fh:
-            fh.write("\n".join(report) + "\n")
-        with open(os.path.join(folder, "stages.inc"), "w") as fh:
-            fh.write("* fitted at corner %s by ruspeak.model_bench\n" % os.environ.get("SIGNOFF_CORNER", "?"))
-            fh.write("\n".join(fit.model_cards(stages)) + "\n")
-        sigma, vn_in = noise_sigma(folder)
+        # transistors: stage runs, chain ac, chain noise, each in its own folder
+        runs = {}
+        for name, body in (("stages", "benches/model_stages.sp"), ("chain_ac", "benches/ac.sp"),
+                           ("chain_noise", "benches/noise.sp")):
+            runs[name] = os.path.join(folder, name)
+            os.makedirs(runs[name], exist_ok=True)
+            write_deck(body, os.path.join(runs[name], "run.sp"), root, header, netlist)
+            run("run.sp", runs[name], "run.log")
+        f_tr, h_tr = _response(runs["chain_ac"], "ac")
+        stages, report, misfit = fit_stages(runs["stages"])
+        sigma, vn_in = noise_sigma(runs["chain_noise"])
 
-        # model: ac, long PRBS7, PRBS15 with noise
+        # model: fitted cards, then ac, long PRBS7 and PRBS15 with noise
+        runs["model"] = os.path.join(folder, "model")
+        os.makedirs(runs["model"], exist_ok=True)
+        with open(os.path.join(runs["model"], "fit.log"), "w") as fh:
+            fh.write("\n".join(report) + "\n")
+        with open(os.path.join(runs["model"], "stages.inc"), "w") as fh:
+            fh.write(f"* stage cards fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')} "
+                     "by ruspeak.model_bench\n")
+            fh.write("\n".join(fit.model_cards(stages)) + "\n")
         extra = [f".include {os.path.join(root, 'model', 'ruspeak_model.spice')}", ".include stages.inc"]
-        osdi_line = [f"pre_osdi {osdi}"]
-        write_deck("benches/model_ac.sp", os.path.join(folder, "model_ac.sp"), root, header, None, extra)
-        _insert_control(os.path.join(folder, "model_ac.sp"), osdi_line)
-        run("model_ac.sp", folder, "model_ac.log")
-        f_m, h_m = _chain_ac(folder, "model_main.txt", "model_edges.txt")
+        decks = [("ac", [], {})]
+        seq7 = prbs.bits(WARM + 127 * LONG7_PERIODS + TAIL)
+        seq15 = prbs.bits15(WARM + LONG15_BITS + TAIL)
+        for tag, seq, sg in (("p7", seq7, 0.0), ("p15", seq15, sigma)):
+            write_source(os.path.join(runs["model"], f"src_{tag}.inc"), seq, sg)
+            stop = prbs.T_LEAD + len(seq) * prbs.T_BIT
+            decks.append((tag, [f".include src_{tag}.inc"], {"TSTOP": f"{stop:.6g}", "TAG": tag}))
+        for tag, more, values in decks:
+            body = "benches/model_ac.sp" if tag == "ac" else "benches/model_prbs.sp"
+            deck = os.path.join(runs["model"], f"{tag}.sp")
+            write_deck(body, deck, root, header, None, extra + more, values)
+            _insert_control(deck, [f"pre_osdi {osdi}"])
+            run(f"{tag}.sp", runs["model"], f"{tag}.log")
+        f_m, h_m = _response(runs["model"], "model")
 
         bw_tr, bw_m = measure.bw_ghz(f_tr, h_tr), measure.bw_ghz(f_m, h_m)
         figures += [("tr_gain_db", measure.gain_db(f_tr, h_tr)), ("tr_bw_ghz", bw_tr),
                     ("model_gain_db", measure.gain_db(f_m, h_m)), ("model_bw_ghz", bw_m),
                     ("model_peaking_db", measure.peaking_db(f_m, h_m)),
                     ("model_gd_var_ps", measure.gd_var_ps(f_m, h_m)),
-                    ("bw_err_pct", abs(bw_m / bw_tr - 1) * 100)]
-
-        seq7 = prbs.bits(WARM + 127 * LONG7_PERIODS + TAIL)
-        seq15 = prbs.bits15(WARM + LONG15_BITS + TAIL)
-        for tag, seq, sg in (("p7", seq7, 0.0), ("p15", seq15, sigma)):
-            write_source(os.path.join(folder, f"src_{tag}.inc"), seq, sg)
-            stop = prbs.T_LEAD + len(seq) * prbs.T_BIT
-            write_deck("benches/model_prbs.sp", os.path.join(folder, f"model_{tag}.sp"), root, header, None,
-                       extra + [f".include src_{tag}.inc"], values={"TSTOP": f"{stop:.6g}", "TAG": tag})
-            _insert_control(os.path.join(folder, f"model_{tag}.sp"), osdi_line)
-            run(f"model_{tag}.sp", folder, f"model_{tag}.log")
+                    ("bw_err_pct", abs(bw_m / bw_tr - 1) * 100), ("fit_err_pct", misfit * 100)]
 
         # The noisy record is judged at the noiseless record's delay: a delay searched on noise
         # rides on the noise.
-        p7, delay = _eyes(folder, "p7", seq7, "")
-        p15, _ = _eyes(folder, "p15", seq15, "15", delay, os.path.join(folder, "eye15.png"))
-        figures += p7 + p15 + [("delay_ps", delay * 1e12)]
-        figures += [("vn_in_uv", vn_in), ("noise_sigma_uv", sigma * 1e6)]
+        p7, delay = _eyes(runs["model"], "p7", seq7, "")
+        p15, _ = _eyes(runs["model"], "p15", seq15, "15", delay, os.path.join(folder, "eye15.png"))
+        figures += p7 + p15 + [("delay_ps", delay * 1e12), ("vn_in_uv", vn_in),
+                               ("noise_sigma_uv", sigma * 1e6)]
     except (OSError, ValueError, RuntimeError) as err:
         for name, value in figures:
             print(f"{name} = {_fmt(value)}")
@@ -230,13 +232,23 @@ def _insert_control(path, lines):
         fh.write(text.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n", 1))
 
 
-def _chain_ac(folder, main, edges):
-    m = wrdata.read(os.path.join(folder, main))
-    e = wrdata.read(os.path.join(folder, edges))
+def _joined(folder, stem, column):
+    """(f, column) of STEM_main.txt with the exact points of STEM_edges.txt merged in."""
+    m = wrdata.read(os.path.join(folder, f"{stem}_main.txt"))
+    e = wrdata.read(os.path.join(folder, f"{stem}_edges.txt"))
+    for d in (m, e):
+        if "frequency" not in d or column not in d:
+            raise ValueError(f"{folder}/{stem}: no column {column}")
     f = np.concatenate([m["frequency"], e["frequency"]])
-    h = np.concatenate([m["vo"] / m["vi"], e["vo"] / e["vi"]])
+    v = np.concatenate([m[column], e[column]])
     f, idx = np.unique(f, return_index=True)
-    return f, h[idx]
+    return f, v[idx]
+
+
+def _response(folder, stem):
+    f, vo = _joined(folder, stem, "vo")
+    _, vi = _joined(folder, stem, "vi")
+    return f, vo / vi
 
 
 def _eyes(folder, tag, seq, suffix, delay=None, plot=None):

@@ -1,7 +1,7 @@
 # ==============================================================================
 # post.py  post-processing of the decks
 # ==============================================================================
-"""Post-processing of the ac, loop and prbs benches: `python3 -m ruspeak.post ac|loop|prbs`.
+"""Post-processing of the decks: `python3 -m ruspeak.post ac|loop|prbs|coils|cell|noise`.
 
 Reads the bench's wrdata files from $SIGNOFF_DIR (or --dir) and prints each figure as
 `name = number`. A figure that cannot be measured is not printed: its reason goes to stderr and

@@ -158,8 +158,8 @@ def synthetic_runs(folder, stages=STAGES):
 
 def test_bench_fits_known_chain(tmp_path):
     synthetic_runs(tmp_path)
-    cards, report = model_bench.fit_stages(str(tmp_path))
-    assert len(cards) == len(STAGES) and len(report) == len(STAGES) + 1
+    cards, report, misfit = model_bench.fit_stages(str(tmp_path))
+    assert len(cards) == len(STAGES) and len(report) == len(STAGES) + 1 and misfit < 1e-3
     for got, want in zip(cards, STAGES):
         for name in ("a0", "fp", "fz", "vlim"):
             assert got[name] == pytest.approx(want[name], rel=0.02), name
@@ -186,3 +186,10 @@ def test_bench_refuses_missing_or_garbled_runs(tmp_path):
     (tmp_path / "stages_fine.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         model_bench.fit_stages(str(tmp_path))
+
+
+def test_misfit_is_reported():
+    """A 6 % bump at 3 GHz that no stage shape has: fitted, with its misfit in the error."""
+    h = fit.stage_h(F, **STAGE) * (1 + 0.06 * np.exp(-((F - 3e9) / 1e9) ** 2))
+    *_, err = fit.fit_stage_ac(F, h)
+    assert 0.02 < err < fit.MAX_AC_ERROR

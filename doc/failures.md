@@ -326,3 +326,37 @@ The offset loop (`loop`) and the bias block (`bias_tree`) at the same crossings 
 
 The start-up error is the master's current after a supply ramp or an enable step, against its
 operating point, the worst of 1.14 V and 1.26 V.
+
+## Behavioural model
+Figures from `signoff sim signoff/ruspeak.toml model --corner C` (extracted core) and from scratch
+fits of its stage runs at tt.
+
+- What: with the stage shape a0 (1 + s/wz) / (1 + s/wp + s^2 / (wp wz)) fitted to 10 GHz the
+  model's bandwidth was within 1 % at tt, but its group delay varied by 10.1 ps against 6.9 ps on
+  the transistors' stage runs (fitted to 15 GHz: 6.39 GHz and 11.3 ps). Cause: each stage's small
+  phase error adds up over eleven stages. Fix: a second pole fp2 after the peaked node, fitted on
+  log magnitude and phase: 6.24 GHz and 7.6 ps.
+- What: the termination did not fit a resistor in parallel with a capacitor (6.8 % off). Cause:
+  the input pair's Miller capacitance sees a gain that rolls off, so the input looks lossy. Fix:
+  a series resistance rcin on the input capacitance: 0.3 to 0.7 % at every corner.
+- What: the tanh fitted by least squares with a0 free gave a0 = 1.76 to 1.86 for stages whose
+  small-signal gain is 1.48 to 1.64, and with a0 held vlim came out 10 to 20 % above each
+  plateau. Cause: the cells limit harder than tanh. Fix: a0 held at the AC fit (the DC slope agrees
+  within 0.3 %) and the tanh passed through the transfer's last point, where the chain drives the
+  stage hardest. Gain cells 1 and 5 never flatten, because the stage before them cannot drive them
+  that far.
+- What: the model's swing at 10 Gb/s is 420 mVppd at tt against 480 on the transistors' prbs
+  bench, and 318 against 365 at ss_hot_lowr. Cause, in part: the softer tanh knee; and the
+  driver's output in a closed-loop transient (269 mV 1.9 ns after a step, 257 mV at 5.9 ns) lies
+  above its DC plateau (233 mV), while the open chain's transient matches its DC. Not isolated
+  further; the datasheet lists the difference.
+- What: the bench stopped at ss_cold and ff_cold on "singular matrix" warnings. Cause: those are
+  gmin stepping's, which source stepping then recovers from. Fix: only error lines, aborted runs
+  and timestep stalls fail a run.
+- What: the noise sizing refused the noise deck's output: its ac and noise sweeps differ in the
+  sixth digit of frequency. Fix: the gain is interpolated onto the noise points.
+- What: with every coil sized for m = 1.41 the bench stopped on a stage misfit of 7.2 % (a 5 %
+  hard stop), so the fault could not have been seen in a figure. Fix: the misfit is a figure
+  (fit_err_pct) with its own row of 5 %, and only a misfit over 10 % stops the bench. The fault
+  then gives 6.49 dB of model peaking at tt and 3.53 dB at ss_hot, and is planted as
+  tests/faults/coils_max_bandwidth.patch against the own row model_peaking.
