@@ -12,6 +12,7 @@
 //   vcmo   output common mode                               V
 //   rin    input resistance, each side to vcmi              ohm
 //   cin    input capacitance, each side to ground           F
+//   rcin   series resistance of cin                         ohm
 //
 // Equations, with the load normalised to R = 1 ohm
 //   u      = vlim tanh(a0 vid / vlim)                       limited drive current
@@ -20,6 +21,8 @@
 //   w      = v - C2 dw/dt                                   second pole, C2 = 1 / (2 pi fp2)
 //   H(s)   = a0 (1 + s/wz) / ((1 + s/wp + s^2/(wp wz)) (1 + s/wp2))
 //   vout   = vcmo +- w/2
+//   i_in   = (v_in - vcmi) / rin + i_c                      each input
+//   i_c    = cin d(v_in - rcin i_c)/dt                      input capacitance
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -27,7 +30,7 @@
 module ruspeak_stage(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical pk, tap, coil, late;
+    electrical pk, tap, coil, late, cinp, cinn;
 
     parameter real a0   = 1.6    exclude 0;
     parameter real vlim = 0.3    from (0:inf);
@@ -38,6 +41,7 @@ module ruspeak_stage(inp, inn, outp, outn);
     parameter real vcmo = 0.9;
     parameter real rin  = 1e12   from (0:inf);
     parameter real cin  = 0      from [0:inf);
+    parameter real rcin = 1e-3   from (0:inf);
 
     real c_node, l_coil, c_late, vid, u;
 
@@ -46,9 +50,13 @@ module ruspeak_stage(inp, inn, outp, outn);
         l_coil = 1.0 / (`M_TWO_PI * fz);
         c_late = 1.0 / (`M_TWO_PI * fp2);
 
-        // input
-        I(inp) <+ (V(inp) - vcmi) / rin + cin * ddt(V(inp));
-        I(inn) <+ (V(inn) - vcmi) / rin + cin * ddt(V(inn));
+        // input: termination, and the input capacitance behind its series resistance
+        I(inp) <+ (V(inp) - vcmi) / rin;
+        I(inn) <+ (V(inn) - vcmi) / rin;
+        I(inp, cinp) <+ V(inp, cinp) / rcin;
+        I(inn, cinn) <+ V(inn, cinn) / rcin;
+        I(cinp) <+ cin * ddt(V(cinp));
+        I(cinn) <+ cin * ddt(V(cinn));
 
         // limiting pair
         vid = V(inp, inn);

@@ -61,7 +61,7 @@ def run(deck, folder, log):
     with open(os.path.join(folder, log)) as fh:
         text = fh.read()
     bad = [ln for ln in text.splitlines() if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|"
-                                                         r"timestep too small", ln, re.I)]
+                                                         r"timestep too small|unrecognized parameter|model issue", ln, re.I)]
     if rc != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice exit {rc}; " + "; ".join(bad[:3]))
 

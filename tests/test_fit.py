@@ -3,11 +3,14 @@
 # ==============================================================================
 """ruspeak.fit and the model bench's stage fit: synthetic stages of known parameters fitted back."""
 import os
+import re
 
 import numpy as np
 import pytest
 
 from ruspeak import fit, model_bench
+
+from tables import write_table
 
 F = np.logspace(8, np.log10(40e9), 106)
 STAGE = dict(a0=1.6, fp=8e9, fz=24.8e9, fp2=30e9)         # m = 3.1
@@ -128,31 +131,20 @@ STAGES = [dict(a0=1.9, vlim=0.45, fp=9e9, fz=25e9, fp2=40e9)] + \
          [dict(a0=0.8, vlim=0.24, fp=20e9, fz=60e9, fp2=40e9)]
 
 
-def _write(path, scale, columns):
-    names = [scale[0]] + [n for n, v in columns for _ in range(2 if np.iscomplexobj(v) else 1)]
-    rows = [scale[1]]
-    for _, v in columns:
-        rows += [v.real, v.imag] if np.iscomplexobj(v) else [v]
-    with open(path, "w") as fh:
-        fh.write(" ".join(names) + "\n")
-        for r in np.array(rows).T:
-            fh.write(" ".join(f"{x:.12e}" for x in r) + "\n")
-
-
 def synthetic_runs(folder, stages=STAGES):
     """The four files of the stage runs for a chain of known stages behind a known termination."""
     nodes = [fit.input_h(F, 50.0, 200e-15, 25.0)]
     for p in stages:
         nodes.append(nodes[-1] * fit.stage_h(F, p["a0"], p["fp"], p["fz"], p["fp2"]))
-    _write(os.path.join(folder, "stages_ac.txt"), ("frequency", F),
+    write_table(os.path.join(folder, "stages_ac.txt"), ("frequency", F),
            [(f"s{k}", v) for k, v in enumerate(nodes)])
     for tag, stop, step in (("fine", 10e-3, 50e-6), ("wide", 1.2, 10e-3)):
         emf = np.arange(0, stop + step / 2, step)            # the steps of benches/model_stages.sp
         v = [emf * 0.5]
         for p in stages:
             v.append(p["vlim"] * np.tanh(p["a0"] * v[-1] / p["vlim"]))
-        _write(os.path.join(folder, f"stages_{tag}.txt"), ("v-sweep", emf), [(f"s{k}", x) for k, x in enumerate(v)])
-    _write(os.path.join(folder, "stages_cm.txt"), ("c0", np.array([1.2])),
+        write_table(os.path.join(folder, f"stages_{tag}.txt"), ("v-sweep", emf), [(f"s{k}", x) for k, x in enumerate(v)])
+    write_table(os.path.join(folder, "stages_cm.txt"), ("c0", np.array([1.2])),
            [(f"c{k}", np.array([0.9])) for k in range(1, len(stages) + 1)])
 
 
@@ -176,8 +168,9 @@ def test_bench_refuses_missing_or_garbled_runs(tmp_path):
     with pytest.raises(OSError):
         model_bench.fit_stages(str(tmp_path))
     synthetic_runs(tmp_path)
-    text = (tmp_path / "stages_ac.txt").read_text().replace(" s7 s7 ", " s77 s77 ")
-    (tmp_path / "stages_ac.txt").write_text(text)
+    lines = (tmp_path / "stages_ac.txt").read_text().splitlines()
+    lines[0] = re.sub(r"\bs7\b", "s77", lines[0])                   # column s7 renamed
+    (tmp_path / "stages_ac.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         model_bench.fit_stages(str(tmp_path))
     synthetic_runs(tmp_path)

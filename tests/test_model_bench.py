@@ -8,6 +8,8 @@ import pytest
 
 from ruspeak import model_bench
 
+from tables import write_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -39,25 +41,18 @@ def test_run_fails_on_an_error_and_passes_a_clean_deck(tmp_path):
         model_bench.run("bad.sp", str(tmp_path), "bad.log")
 
 
-def _write(path, names, columns):
-    with open(path, "w") as fh:
-        fh.write(" ".join(names) + "\n")
-        for row in np.array(columns).T:
-            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
-
-
 def noise_runs(folder, density, gain, shift=1.0001):
     """The noise deck's four files for a flat output density and a flat gain from the EMF (pins at
     half the EMF); the ac sweep sits a little apart from the noise sweep, as ngspice steps it."""
     f = np.logspace(4, np.log10(20e9), 254)
     fe = np.array([1e9, 7.5e9])
     for stem, ff in (("main", f), ("edges", fe)):
-        _write(os.path.join(folder, f"noise_{stem}.txt"), ["frequency", "onoise_spectrum"],
-               [ff, np.full(len(ff), density)])
+        write_table(os.path.join(folder, f"noise_{stem}.txt"), ("frequency", ff),
+                    [("onoise_spectrum", np.full(len(ff), density))])
         fa = ff * (shift if stem == "main" else 1.0)
         fa[0], fa[-1] = ff[0], ff[-1]
-        _write(os.path.join(folder, f"ac_{stem}.txt"), ["frequency", "vo", "vo", "vi", "vi"],
-               [fa, np.full(len(fa), gain), np.zeros(len(fa)), np.full(len(fa), 0.5), np.zeros(len(fa))])
+        write_table(os.path.join(folder, f"ac_{stem}.txt"), ("frequency", fa),
+                    [("vo", np.full(len(fa), gain, dtype=complex)), ("vi", np.full(len(fa), 0.5, dtype=complex))])
 
 
 def test_noise_sizing_known_answer(tmp_path):
@@ -78,7 +73,7 @@ def test_noise_sizing_refuses_missing_or_short_runs(tmp_path):
     with pytest.raises(OSError):
         model_bench.noise_sigma(str(tmp_path))
     noise_runs(tmp_path, 1e-6, 100.0)
-    text = (tmp_path / "ac_main.txt").read_text().replace("frequency vo vo vi vi", "frequency vx vx vi vi")
+    text = (tmp_path / "ac_main.txt").read_text().replace(" vo ", " vx ")
     (tmp_path / "ac_main.txt").write_text(text)
     with pytest.raises(ValueError):
         model_bench.noise_sigma(str(tmp_path))

@@ -11,6 +11,8 @@ import pytest
 
 from ruspeak import noise
 
+from tables import write_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 S = 2e-9                       # white density, V/sqrt(Hz)
 TOP = 7.5e9
@@ -122,28 +124,13 @@ def test_input_referred_gain_not_covering_1ghz_raises():
 
 # ---- post, noise mode -----------------------------------------------------------
 
-def write_table(path, f, columns):
-    names, cols = ["frequency"], [f]
-    for name, v in columns:
-        if np.iscomplexobj(v):
-            names += [name, name]
-            cols += [v.real, v.imag]
-        else:
-            names.append(name)
-            cols.append(v)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<19s}" for n in names) + "\n")
-        for row in np.array(cols).T:
-            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
-
-
 def write_bench(folder, hi=20e9, edges=EDGES, density_name="onoise_spectrum", garble=None):
     """The bench's four files: 90 x through an 8 GHz pole, white S at the output through 6 GHz."""
     main = 10e3 * 10 ** (np.arange(0, np.log10(hi / 10e3) + 1e-9, 1 / 40))
     for tag, f in (("main", main), ("edges", edges)):
         vi = np.full(len(f), 0.5 + 0j)
-        write_table(folder / f"ac_{tag}.txt", f, [("vo", vi * 90 * pole(f, 8e9)), ("vi", vi)])
-        write_table(folder / f"noise_{tag}.txt", f, [(density_name, S * np.abs(pole(f, 6e9)))])
+        write_table(folder / f"ac_{tag}.txt", ("frequency", f), [("vo", vi * 90 * pole(f, 8e9)), ("vi", vi)])
+        write_table(folder / f"noise_{tag}.txt", ("frequency", f), [(density_name, S * np.abs(pole(f, 6e9)))])
     if garble:
         text = (folder / "noise_main.txt").read_text().splitlines()
         text[100] = garble(text[100])

@@ -12,23 +12,9 @@ from scipy.optimize import brentq
 
 from ruspeak import prbs
 
+from tables import write_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def write_table(path, scale, columns):
-    """A wrdata-style table: complex columns as two columns under one name."""
-    names, cols = [scale[0]], [scale[1]]
-    for name, v in columns:
-        if np.iscomplexobj(v):
-            names += [name, name]
-            cols += [v.real, v.imag]
-        else:
-            names.append(name)
-            cols.append(v)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<19s}" for n in names) + "\n")
-        for row in np.array(cols).T:
-            fh.write(" " + " ".join(f"{x: .12e}" for x in row) + " \n")
 
 
 def post(*args, env_dir=None):

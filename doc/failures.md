@@ -360,3 +360,8 @@ fits of its stage runs at tt.
   (fit_err_pct) with its own row of 5 %, and only a misfit over 10 % stops the bench. The fault
   then gives 6.49 dB of model peaking at tt and 3.53 dB at ss_hot, and is planted as
   tests/faults/coils_max_bandwidth.patch against the own row model_peaking.
+- What: the first runs of the model ignored the termination's series resistance. Cause: the
+  stage had no rcin parameter, and ngspice takes an unknown model parameter as a warning
+  ("unrecognized parameter (rcin) - ignored"). Fix: rcin in model/ruspeak_stage.va; the bench
+  now fails a run on that warning or a model issue, and tests/test_stage_model.py holds the
+  compiled stage to its closed forms (AC within 1e-4, DC tanh, common modes).
