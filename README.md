@@ -124,7 +124,7 @@ logic rows from Icarus and the kit's OpenROAD flow. Trim code 3.
 | chain_alone_bw (own, gain_chain.toml) | >= 5.5 GHz | 6.33 GHz | 5.36 GHz (ss_hot) | extracted | **missed**, out of reach after three attempts |
 
 The model bench also prints figures that no row holds: the PRBS15 eye of 12000 bits with input
-noise sized from .noise is 0.885 to 0.915 UI wide, and the input-referred noise to 7.5 GHz is 147
+noise sized from .noise is 0.88 to 0.915 UI wide, and the input-referred noise to 7.5 GHz is 147
 to 218 uV rms, which gives a sensitivity estimate of 3.7 to 4.7 mVppd at a BER of 1e-12 (doc/datasheet.md,
 sections 5 and 7).
 

@@ -137,11 +137,11 @@ corner.
 | bandwidth error | <= 10 | 1.12 | 0.62 | 0.49 | 1.81 | 0.55 | % |
 | gain, model | | 39.15 | 39.21 | 33.84 | 45.03 | 38.17 | dB |
 | peaking, model | <= 1 (own) | 0.05 | 0.08 | 0.02 | 0.05 | 0.03 | dB |
-| largest stage misfit | <= 5 (own) | 1.5 | 3.1 | 1.1 | 3.7 | 1.1 | % |
-| eye width, PRBS7, 20 periods (stretch) | >= 0.7 | 0.995 | 0.985 | 0.995 | 0.99 | 1.0 | UI |
-| eye width, PRBS15, 12000 bits with noise | | 0.905 | 0.885 | 0.885 | 0.915 | 0.915 | UI |
-| eye height, PRBS15 with noise | | 399 | 387 | 281 | 447 | 387 | mV |
-| swing, PRBS15 | | 420 | 419 | 317 | 453 | 406 | mVppd |
+| largest stage misfit | <= 5 (own) | 1.5 | 3.1 | 1.1 | 3.7 | 1.0 | % |
+| eye width, PRBS7, 20 periods (stretch) | >= 0.7 | 0.995 | 0.985 | 1.0 | 0.99 | 0.995 | UI |
+| eye width, PRBS15, 12000 bits with noise | | 0.90 | 0.885 | 0.88 | 0.915 | 0.91 | UI |
+| eye height, PRBS15 with noise | | 396 | 383 | 281 | 446 | 385 | mV |
+| swing, PRBS15 | | 419 | 418 | 317 | 452 | 405 | mVppd |
 | injected noise, rms of each 20 ps sample at the EMF | | 757 | 841 | 927 | 620 | 666 | uV |
 
 Both records use the prbs bench's source (19 mVppd EMF, 30 ps edges, about 9 to 10 mVppd at the
@@ -152,8 +152,8 @@ the noiseless record.
 
 Known limits of the model:
 - The cells limit harder than tanh. Each stage's tanh passes through its transfer's last point, so
-  the limited levels agree, but the knee is softer, and the model's swing at 10 Gb/s is 10 to 13 %
-  below the transistors' (420 against 480 mVppd at tt).
+  the limited levels agree, but the knee is softer, and the model's swing at 10 Gb/s is 11 to 16 %
+  below the transistors' (419 against 480 mVppd at tt).
 - The offset loop is not modelled. Its 35 to 54 kHz corner droops a run of 72 identical bits by
   less than 0.3 %.
 - The fitted m = fz / fp of a stage (1.3 to 6.3 at tt) is not its coil's m: the fit folds the

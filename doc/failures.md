@@ -345,8 +345,8 @@ fits of its stage runs at tt.
   within 0.3 %) and the tanh passed through the transfer's last point, where the chain drives the
   stage hardest. Gain cells 1 and 5 never flatten, because the stage before them cannot drive them
   that far.
-- What: the model's swing at 10 Gb/s is 420 mVppd at tt against 480 on the transistors' prbs
-  bench, and 318 against 365 at ss_hot_lowr. Cause, in part: the softer tanh knee; and the
+- What: the model's swing at 10 Gb/s is 419 mVppd at tt against 480 on the transistors' prbs
+  bench, and 317 against 365 at ss_hot_lowr. Cause, in part: the softer tanh knee; and the
   driver's output in a closed-loop transient (269 mV 1.9 ns after a step, 257 mV at 5.9 ns) lies
   above its DC plateau (233 mV), while the open chain's transient matches its DC. Not isolated
   further; the datasheet lists the difference.
