@@ -86,11 +86,11 @@ of signoff/ruspeak.toml simulates the extracted core, and the coils are sized fo
 extracted node capacitance at tt. Plot: doc/plots/gain_chain_layout.png.
 
 ## 4. Results
-The table gives every row of signoff/ruspeak.toml. Transistor rows: `signoff run
-signoff/ruspeak.toml` as `make check` runs it (`.ci/run` on a clean clone of b7f63a7, 2026-12-25;
-the circuit, the layout and those benches have changed since in one comment line only). Model,
-noise and own model rows: `signoff sim signoff/ruspeak.toml BENCH --corner C` at each corner on
-this commit. View: **extracted** core (gain_chain, capacitance only) with every other block as
+The table gives every row of signoff/ruspeak.toml. Run: `signoff run signoff/ruspeak.toml` as
+`make check` runs it (`.ci/run` on a clean clone of b5277c9 with an empty HOME, 2026-12-25, 26
+minutes, SIGNOFF OPEN with only the two own bandwidth targets open); its table is
+build/signoff/ruspeak/spec/table.md. The transistor figures equal those of the previous CI run
+(b7f63a7), and the model figures those of `signoff sim ... model --corner C`. View: **extracted** core (gain_chain, capacitance only) with every other block as
 schematic, for every transistor row; the model rows are the Verilog-A chain fitted on that view;
 logic rows from Icarus and the kit's OpenROAD flow. Trim code 3.
 

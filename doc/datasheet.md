@@ -181,9 +181,8 @@ Every figure above comes from one of the runs below; the sensitivity is computed
 
 | figures | view | run |
 |---|---|---|
-| section 5 except noise and sensitivity; section 6 | extracted gain_chain, other blocks schematic | `signoff run signoff/ruspeak.toml` in CI (`.ci/run` on a clean clone of commit b7f63a7); since then the circuit, the layout and these benches changed in one comment line only |
-| noise, resistor noise check | extracted gain_chain, other blocks schematic | `signoff sim signoff/ruspeak.toml noise --corner C` at each corner |
+| section 5 except sensitivity; section 6 | extracted gain_chain, other blocks schematic | `signoff run signoff/ruspeak.toml` in CI (`.ci/run` on a clean clone of commit b5277c9); the noise bench's and the prbs, startup and trim benches' own printed figures are in its run folders |
 | sensitivity | derived from the noise and offset figures | the formula in section 5 |
-| section 3, input amplitude | extracted gain_chain, other blocks schematic | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner |
-| section 7 | model fitted on the extracted gain_chain and other blocks' schematics | `signoff sim signoff/ruspeak.toml model --corner C` at each corner |
+| section 3, input amplitude | extracted gain_chain, other blocks schematic | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner (no row runs this bench in CI) |
+| section 7 | model fitted on the extracted gain_chain and other blocks' schematics | the same CI run (bench `model`), equal to `signoff sim signoff/ruspeak.toml model --corner C` at each corner |
 | section 8 | as above | `make plots` (ac at each corner, model at tt); the layout plot from `make layout-plot` |
