@@ -33,11 +33,13 @@ build: cells/ctrl.spice benches/prbs7_src.inc build/model/ruspeak_stage.osdi
 # resistor layers that Magic's GDS lacks
 MAGICRC := $(CTRL_PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/gain_chain.gds
+LEAVES := gain_chain
 
-build/layout/gain_chain.gds: layout/gain_chain.tcl layout/resistor_layers.py
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_chain.tcl < /dev/null > build/layout.log 2>&1
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
 
 layout-plot: build/layout/gain_chain.gds

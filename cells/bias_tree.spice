@@ -1,6 +1,8 @@
 * ==============================================================================
 * bias_tree.spice  weak-inversion master, Vgs/R branch, iref blend, trim
 * ==============================================================================
+.include trim_leg.spice
+
 .subckt bias_tree iref en th0 th1 th2
 + ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 ib_drv ib_ofc vdd vss
 + ni=5 nv=5

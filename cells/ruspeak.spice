@@ -4,29 +4,24 @@
 
 * peaking coils
 * Global parameters, so that the coil bench reads the values in use. Each is sized for
-* m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt, extracted core (benches/coils.sp).
+* m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt, extracted macro (benches/coils.sp).
 .param lcoil0=0.457n lcoil1=1.680n lcoil2=1.679n lcoil3=1.724n lcoil4=1.744n
 +      lcoil5=1.265n lcoil6=0.905n lcoil7=0.688n lcoil8=0.412n lcoil9=0.637n
 
-* The loop bench breaks the offset loop between the sense point (sop, son) and the filter's
-* input (sip, sin); ruspeak below joins them.
+* The loop bench breaks the offset loop between the sense taps' far ends (sop, son) and the
+* filter's input (sip, sin); ruspeak below joins them.
 .subckt ruspeak_open inp inn outp outn iref pd trim0 trim1 trim2 sop son sip sin vdd vss lscale=1
 
 * logic
 xctrl pd trim0 trim1 trim2 en th0 th1 th2 vdd vss ctrl
 
-* bias
-xbias iref en th0 th1 th2 ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9
-+ ib_drv ib_ofc vdd vss bias_tree
+* macro
+xcore inp inn outp outn l0p l0n l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n l8p l8n
++ l9p l9n sop son sip sin iref en th0 th1 th2 vdd vss ruspeak_core
 
-* input stage
-xin inp inn n0p n0n l0p l0n ib_in vdd vss term_in
+* coils
 xl0p vdd l0p coil l={lcoil0*lscale}
 xl0n vdd l0n coil l={lcoil0*lscale}
-
-* core
-xcore n0p n0n sop son l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n l8p l8n l9p l9n
-+ ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 vdd vss gain_chain
 xl1p vdd l1p coil l={lcoil1*lscale}
 xl1n vdd l1n coil l={lcoil1*lscale}
 xl2p vdd l2p coil l={lcoil2*lscale}
@@ -45,15 +40,9 @@ xl8p vdd l8p coil l={lcoil8*lscale}
 xl8n vdd l8n coil l={lcoil8*lscale}
 xl9p vdd l9p coil l={lcoil9*lscale}
 xl9n vdd l9n coil l={lcoil9*lscale}
-
-* output driver
-xdrv sop son outp outn ib_drv vdd vss out_driver
-
-* offset loop
-xofc sip sin n0p n0n ib_ofc vdd vss offset_loop
 .ends ruspeak_open
 
 * lscale scales every coil: 1 in the product, near 0 in the coil bench's unpeaked run.
 .subckt ruspeak inp inn outp outn iref pd trim0 trim1 trim2 vdd vss lscale=1
-xr inp inn outp outn iref pd trim0 trim1 trim2 s9p s9n s9p s9n vdd vss ruspeak_open lscale={lscale}
+xr inp inn outp outn iref pd trim0 trim1 trim2 sp sn sp sn vdd vss ruspeak_open lscale={lscale}
 .ends ruspeak

@@ -3,20 +3,20 @@
 # ==============================================================================
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gain_chain.tcl
-# Writes build/layout/gain_chain.mag, its subcells and gain_chain.gds.
+# Writes build/layout/gain_chain/ (Magic cells) and build/layout/gain_chain.gds.
 
 # cell table, one row a cell, in um (the sizes of cells/gain_chain.spice)
 #   wp     ngp  rl      ngt  cns     wf      wft
 set table {
-  {17.8    6    5.12    16   2.62    1.24    11.2}
-  {17.8    6    5.12    16   2.62    1.24    11.2}
-  {17.8    6    5.12    16   2.62    1.24    11.2}
-  {17.8    6    5.02    16   2.62    1.24    11.2}
+  {17.8    8    5.12    16   2.62    1.24    11.2}
+  {17.8    8    5.12    16   2.62    1.24    11.2}
+  {17.8    8    5.12    16   2.62    1.24    11.2}
+  {17.8    8    5.02    16   2.62    1.24    11.2}
   {23.3    8    3.75    21   3.00    1.63    14.7}
-  {31.1    10   2.75    28   3.47    2.18    19.6}
+  {31.1    12   2.75    28   3.47    2.18    19.6}
   {41.1    12   2.01    37   3.99    2.88    25.9}
   {55.6    16   1.42    50   4.64    3.89    35.0}
-  {72.2    22   1.15    65   5.28    5.06    45.5}
+  {72.2    24   1.15    65   5.28    5.06    45.5}
 }
 
 # replica width, the schematic's default
@@ -25,105 +25,7 @@ set wr 1.5
 # contact coverage of the pair's source stripes, in percent
 set pair_cov 60
 
-set out build/layout
-
-# ---- drawing helpers ---------------------------------------------------------
-
-proc um {v} {
-    return "[format %.3f [expr {round($v / 0.005) * 0.005}]]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# via area centred on (x, y), with its metals grown around it; patches of Metal2 to
-# Metal5 are at least 0.4 um square for the minimum area rule
-set viastack {
-    via1 {m1 m2}
-    via2 {m2 m3}
-    via3 {m3 m4}
-    via4 {m4 m5}
-    via5 {m5 m6}
-    via6 {m6 m7}
-}
-
-proc via {type x y {w 0.2} {h 0.2}} {
-    global viastack
-    foreach layer [dict get $viastack $type] {
-        switch $layer {
-            m1 {set gx 0.05; set gy 0.05}
-            m6 {set gx 0.55; set gy 0.55}
-            m7 {set gx 0.3; set gy 0.3}
-            default {
-                set gx [expr {max(0.05, (0.4 - $w) / 2.0)}]
-                set gy [expr {max(0.05, (0.4 - $h) / 2.0)}]
-            }
-        }
-        if {$type eq "via6" && $layer eq "m6"} {set gx 0.05; set gy 0.05}
-        rect $layer [expr {$x - $w / 2.0 - $gx}] [expr {$y - $h / 2.0 - $gy}] \
-            [expr {$x + $w / 2.0 + $gx}] [expr {$y + $h / 2.0 + $gy}]
-    }
-    rect $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# vias from metal a up to metal b (1 = Metal1 ... 7 = TopMetal2)
-proc stack {a b x y {w 0.2} {h 0.2}} {
-    for {set m $a} {$m < $b} {incr m} {
-        if {$m == 5} {
-            via via5 $x $y [expr {max($w, 0.62)}] [expr {max($h, 0.62)}]
-        } elseif {$m == 6} {
-            via via6 $x $y [expr {max($w, 1.9)}] [expr {max($h, 1.9)}]
-        } else {
-            via via$m $x $y $w $h
-        }
-    }
-}
-
-# a bare cut of 0.2 um on (x, y), its metals drawn by the caller
-proc cut {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# a wire of half width hw along x (from x1 to x2 at y) or along y (from y1 to y2 at x)
-proc hwire {layer x1 x2 y hw} {rect $layer $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]}
-proc vwire {layer x y1 y2 hw} {rect $layer [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2}
-
-proc label_port {name layer x y index} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# ---- kit devices ---------------------------------------------------------------
-
-# One generated cell for each set of parameters, placed with its origin (the centre of
-# its bounding box) at (x, y).
-set generated [dict create]
-
-proc device {kind name x y orient params} {
-    global generated
-    set key [list $kind $params]
-    if {![dict exists $generated $key]} {
-        set p [sg13g2::${kind}_defaults]
-        foreach {k v} $params {dict set p $k $v}
-        box values 0 0 0 0
-        magic::gencell sg13g2::$kind $name {*}$p
-        set def [instance list celldef $name]
-        select cell $name
-        delete
-        select clear
-        dict set generated $key $def
-    }
-    getcell [dict get $generated $key] $orient child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
+source layout/draw.tcl
 
 proc mos {name x y w l nf {more {}}} {
     device sg13_lv_nmos $name $x $y 0 [list w $w l $l nf $nf guard 0 \
@@ -287,20 +189,13 @@ proc tail_row {name xc yc blocks xvss xib xtail} {
 # ---- input pair --------------------------------------------------------------
 # Units of two fingers around a shared drain, xm1 (A: gate inp, drain outn) and xm2
 # (B: gate inn, drain outp), with a dummy at each end. A gates are contacted at the top
-# and B gates at the bottom, so each gate bus meets its own fingers only. An even count
-# of units a device is a mirror-image pattern; an odd count cannot be centred exactly
-# with shared drains, so an AB pair sits at the middle and the centroids differ by a
-# third of a unit pitch.
+# and B gates at the bottom, so each gate bus meets its own fingers only. Each device
+# has an even count of units, so the row is a mirror image and both centroids lie at
+# its middle (an odd count left them a third of a unit pitch apart).
 
 proc pair_pattern {ngp} {
-    set units [expr {$ngp / 2}]
-    set half [string range [string repeat AB $units] 0 [expr {2 * ($units / 2) - 1}]]
-    set half [string map {ABAB ABBA} $half]
-    set mirror [string reverse $half]
-    if {$units % 2} {
-        return "${half}AB${mirror}"
-    }
-    return "${half}${mirror}"
+    set half [string map {ABAB ABBA} [string repeat AB [expr {$ngp / 4}]]]
+    return "${half}[string reverse $half]"
 }
 
 # The row drawn from its layers: one diffusion, gates of 0.13 um, each gate contacted at
@@ -616,14 +511,12 @@ proc levels {table} {
         middle $middle tie3 $tie3 lower $lower rail $rail load $load vdd [expr {$top + 2.0}]]
 }
 
-file mkdir $out
-foreach f [glob -nocomplain -directory $out *.mag *.gds] {file delete $f}
-cd $out
+layout_begin gain_chain
 
 foreach row $table {
     lassign $row wp ngp rl ngt cns wf wft
-    if {$ngp % 2} {
-        error "row {$row}: ngp must be even (units of two fingers around a drain)"
+    if {$ngp % 4} {
+        error "row {$row}: ngp must be a multiple of 4 (an even count of two-finger units a device)"
     }
 }
 
@@ -669,6 +562,4 @@ foreach info $placed {
 label_port vdd m7 1.5 [expr {[dict get $lv vdd] + 1.5}] [incr index]
 label_port vss m3 1.5 [dict get $lv rail] [incr index]
 
-writeall force
-gds write gain_chain.gds
-quit -noprompt
+layout_end gain_chain
