@@ -19,11 +19,11 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 * both fail); 5e-4 converges at every corner and gear still avoids the timestep stalls.
 .option method=gear reltol=5e-4
 .control
-save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xofc.fp) v(xdut.xr.xofc.fn) v(xdut.xr.xdrv.tail) v(xdut.sop) v(xdut.son)
+save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xcore.xofc.fp) v(xdut.xr.xcore.xofc.fn) v(xdut.xr.xcore.xdrv.tail)
 tran 1p 28.2n
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
-let vf = v(xdut.xr.xofc.fp) - v(xdut.xr.xofc.fn)
+let vf = v(xdut.xr.xcore.xofc.fp) - v(xdut.xr.xcore.xofc.fn)
 meas tran vf0 find vf at=0
 let vfilt0_mv = vf0 * 1000
 print vfilt0_mv
@@ -32,7 +32,7 @@ meas tran pavg avg psup from=1n to=28.2n
 let power_mw = pavg * 1000
 print power_mw
 * driver's lowest drain-to-tail voltage
-let vdmin = v(outp) - v(xdut.xr.xdrv.tail)
+let vdmin = v(outp) - v(xdut.xr.xcore.xdrv.tail)
 meas tran vds_drv_min min vdmin from=2n to=28.2n
 set wr_singlescale
 set wr_vecnames

@@ -24,9 +24,9 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd)
-+ xdut.xr.xcore.xg1_tail xdut.xr.xcore.xg2_tail xdut.xr.xcore.xg3_tail
-+ xdut.xr.xcore.xg4_tail xdut.xr.xcore.xg5_tail xdut.xr.xcore.xg6_tail
-+ xdut.xr.xcore.xg7_tail xdut.xr.xcore.xg8_tail xdut.xr.xcore.xg9_tail
++ xdut.xr.xcore.xchain.xg1.tail xdut.xr.xcore.xchain.xg2.tail xdut.xr.xcore.xchain.xg3.tail
++ xdut.xr.xcore.xchain.xg4.tail xdut.xr.xcore.xchain.xg5.tail xdut.xr.xcore.xchain.xg6.tail
++ xdut.xr.xcore.xchain.xg7.tail xdut.xr.xcore.xchain.xg8.tail xdut.xr.xcore.xchain.xg9.tail
 
 * ---- codes 0, 3 and 7 ----------------------------------------------------------------
 * Every analysis starts with no plot but const, and every figure with a sentinel that only a
@@ -64,9 +64,9 @@ foreach code $codes
   let idd = -1e9
   let idd = -i(vdd)*1000
   let vtail = 1e9
-  let vtail = v(xdut.xr.xcore.xg1_tail)
+  let vtail = v(xdut.xr.xcore.xchain.xg1.tail)
   foreach k 2 3 4 5 6 7 8 9
-    let vtail = min(vtail, v(xdut.xr.xcore.xg{$k}_tail))
+    let vtail = min(vtail, v(xdut.xr.xcore.xchain.xg{$k}.tail))
   end
   if idd < -1e8
     set ok = 0

@@ -476,10 +476,16 @@ proc gain_cell {name row lv} {
     rect via2 0.3 [expr {$y - 0.1}] [expr {$width - 0.3}] [expr {$y + 0.1}]
     vwire m3 $xvss [expr {$y - 0.28}] [expr {[dict get $lv tie_n] + 0.28}] 0.5
 
+    # ib: the column on down past the array, then on Metal5 across the rail to the bottom edge
+    set yjump [expr {$y + 1.0}]
+    vwire m2 $xib [expr {$yjump - 0.2}] [expr {$ylow + 5.49}] 0.15
+    stack 2 5 $xib $yjump
+    vwire m5 $xib [expr {$y - 0.28}] [expr {$yjump + 0.2}] 0.25
+
     # vdd rail on TopMetal2
     rect m7 0 [dict get $lv vdd] $width [expr {[dict get $lv vdd] + 3.0}]
 
-    return [dict create width $width coil_x $xfar coil_y $yl ib_x $xib ib_y [expr {$ylow + 5.69}]]
+    return [dict create width $width coil_x $xfar coil_y $yl ib_x $xib ib_y [expr {$y - 0.08}]]
 }
 
 # ---- the chain -----------------------------------------------------------------
@@ -557,7 +563,7 @@ foreach info $placed {
 set k 0
 foreach info $placed {
     incr k
-    label_port ib$k m2 [expr {[dict get $info x] + [dict get $info ib_x]}] [dict get $info ib_y] [incr index]
+    label_port ib$k m5 [expr {[dict get $info x] + [dict get $info ib_x]}] [dict get $info ib_y] [incr index]
 }
 label_port vdd m7 1.5 [expr {[dict get $lv vdd] + 1.5}] [incr index]
 label_port vss m3 1.5 [dict get $lv rail] [incr index]
