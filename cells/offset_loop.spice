@@ -10,8 +10,16 @@
 * of the area.
 xrfp sip fp vss rhigh w=0.5u l=728u b=0      ; 1456 squares: 2.0 Mohm a side with the head piece
 xrfn sin fn vss rhigh w=0.5u l=728u b=0
-xcfa fp fn cap_cmim w=57.7u l=57.7u          ; 5 pF a half, 10 pF in all: 2 R C = 40 us
-xcfb fn fp cap_cmim w=57.7u l=57.7u
+* Each half is four units of 28.85 um, the area of one 57.7 um plate, because the kit's generator
+* draws a cap_cmim of at most 30 um a side.
+xcfa1 fp fn cap_cmim w=28.85u l=28.85u       ; 5 pF a half, 10 pF in all: 2 R C = 40 us
+xcfa2 fp fn cap_cmim w=28.85u l=28.85u
+xcfa3 fp fn cap_cmim w=28.85u l=28.85u
+xcfa4 fp fn cap_cmim w=28.85u l=28.85u
+xcfb1 fn fp cap_cmim w=28.85u l=28.85u
+xcfb2 fn fp cap_cmim w=28.85u l=28.85u
+xcfb3 fn fp cap_cmim w=28.85u l=28.85u
+xcfb4 fn fp cap_cmim w=28.85u l=28.85u
 
 * feedback pair
 xmf1 injp fp ftail vss sg13_lv_nmos w=12u l=0.2u ng=4   ; loop gain 16.5 to 28 dB over corners (`loop`)
