@@ -1,16 +1,18 @@
 # Ruspeak: build, simulate and check.
-#   make layout  the drawn core: build/layout/gain_chain.gds (signoff/gain_chain.toml reads it)
+#   make layout  every drawn leaf and the macro: build/layout/NAME.gds (signoff/NAME.toml reads it)
+#   make lef     the macro's abstract: build/lef/ruspeak_core.lef
 #   make sim     the chain at tt: ac and prbs through `signoff sim`, their figures and plots
 #   make check   what CI runs: build everything, pytest, then `signoff run` on each
 #                configuration in signoff/ (only a last line SIGNOFF PASS is signed off)
 #   make plots   the datasheet's curves: ac at the five corners, the model's PRBS15 eye at tt
-#   make rules   LU.b and wide-metal spacing margins of the drawn core (GDS=path, RULES_CELL=top);
-#                make check runs it on build/layout/gain_chain.gds
+#   make eyes    the model's noisy PRBS15 eyes at the five corners (too long for CI)
+#   make rules   LU.b and wide-metal spacing margins of the macro (GDS=path, RULES_CELL=top);
+#                make check runs it on build/layout/ruspeak_core.gds
 SHELL  := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build gen-check test sim plots check signoff pending rules layout layout-plot
+.PHONY: all deps build gen-check test sim plots eyes check signoff pending rules layout layout-plot lef
 all: build
 
 include flow/ctrl.mk
@@ -29,21 +31,32 @@ build/model/ruspeak_stage.osdi: model/ruspeak_stage.va
 
 build: cells/ctrl.spice benches/prbs7_src.inc build/model/ruspeak_stage.osdi
 
-# the drawn core: Magic draws gain_chain from the kit's generators, then KLayout adds the
-# resistor layers that Magic's GDS lacks
+# the drawn leaves and the macro: Magic draws each from the kit's generators, then KLayout adds
+# the resistor layers that Magic's GDS lacks
 MAGICRC := $(CTRL_PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LEAVES := gain_chain offset_loop
 
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/ruspeak_core.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
 
-layout-plot: build/layout/gain_chain.gds
-	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/gain_chain_layout.png
+build/layout/ruspeak_core.gds: $(LEAVES:%=build/layout/%.gds) $(wildcard cells/*.spice)
+
+# the macro's abstract, every metal not in a pin hidden under an obstruction
+lef: build/lef/ruspeak_core.lef
+
+build/lef/ruspeak_core.lef: build/layout/ruspeak_core.gds layout/lef.tcl
+	@mkdir -p build/lef
+	$(MAGIC) layout/lef.tcl < /dev/null > build/lef/ruspeak_core.log 2>&1
+	@[ -s $@ ] || { echo "lef: $@ was not written (build/lef/ruspeak_core.log)" >&2; exit 1; }
+
+layout-plot: build/layout/ruspeak_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/ruspeak_core_layout.png
 
 # the committed generated files must be what their generators make now
 gen-check:
@@ -78,26 +91,50 @@ plots: build layout
 	done; true
 	$(PYTHON) -m ruspeak.plots ac-corners doc/plots/ac_corners.png \
 	  $(foreach c,$(CORNERS),$(c)=build/plots/ac_$(c)/spec/ac/$(c))
-	rm -rf build/plots/model_tt
-	-signoff sim signoff/ruspeak.toml model --corner tt --out build/plots/model_tt > build/plots_model_tt.log
-	cp build/plots/model_tt/spec/model/tt/eye15.png doc/plots/eye_model_tt.png
+	rm -rf build/plots/eyes_tt
+	-signoff sim signoff/ruspeak.toml eyes --corner tt --out build/plots/eyes_tt > build/plots_eyes_tt.log
+	cp build/plots/eyes_tt/spec/eyes/tt/eye15.png doc/plots/eye_model_tt.png
+
+# the model's noisy PRBS15 record at the five corners, too long for CI: each corner's figures,
+# or its failure, go to build/eyes/CORNER.log
+eyes: build layout
+	@mkdir -p build/eyes
+	@for c in $(CORNERS); do \
+	  rm -rf build/eyes/$$c; \
+	  if signoff sim signoff/ruspeak.toml eyes --corner $$c --out build/eyes/$$c > build/eyes/$$c.log 2>&1; \
+	  then echo "eyes $$c: done"; else echo "eyes $$c: FAILED (build/eyes/$$c.log)"; fi; \
+	  grep -E '^eyes ' build/eyes/$$c.log || true; \
+	done
 
 # own layout measurement: fails when it cannot measure or when any margin is negative
-GDS        ?= build/layout/gain_chain.gds
+GDS        ?= build/layout/ruspeak_core.gds
 RULES_CELL ?=
-rules: $(if $(filter build/layout/gain_chain.gds,$(GDS)),layout)
+rules: $(if $(filter build/layout/ruspeak_core.gds,$(GDS)),layout)
 	@[ -n "$(PYTHON_EXE)" ] || { echo "rules: PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(GDS) $(if $(RULES_CELL),--cell $(RULES_CELL)) --fail-on-violation
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-signoff: layout
+# Every configuration runs at once: the leaves' and the macro's are short, ruspeak.toml is long.
+# Each log gives its configuration's minutes; a run fails unless its last line is SIGNOFF PASS
+# or SIGNOFF OPEN.
+signoff: layout lef
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
+	@mkdir -p build/signoff-logs
 	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	  n=$$(basename $$c .toml); \
+	  ( t0=$$(date +%s); signoff run $$c > build/signoff-logs/$$n.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$n.rc; t=$$(( $$(date +%s) - t0 )); \
+	    echo "$$((t / 60)) min $$((t % 60)) s" > build/signoff-logs/$$n.time ) & \
+	done; wait; \
+	fail=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c: $$(cat build/signoff-logs/$$n.time)"; \
+	  cat build/signoff-logs/$$n.log; \
+	  [ "$$(cat build/signoff-logs/$$n.rc)" = 0 ] || fail=1; \
+	  tail -n 1 build/signoff-logs/$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || fail=1; \
+	done; exit $$fail
 
 check: build gen-check test ctrl-bench pending layout rules signoff

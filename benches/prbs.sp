@@ -20,7 +20,9 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 .option method=gear reltol=5e-4
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xcore.xofc.fp) v(xdut.xr.xcore.xofc.fn) v(xdut.xr.xcore.xdrv.tail)
-tran 1p 28.2n
+* A 5 ps step limit, a sixth of an edge: against 1 ps it moved the swing by 0.06 % and the
+* crossings by under 1 ps at tt, and the run is four times shorter.
+tran 1p 28.2n 0 5p
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
 let vf = v(xdut.xr.xcore.xofc.fp) - v(xdut.xr.xcore.xofc.fn)

@@ -40,7 +40,8 @@ cn2 outn2 0 100f
 .option method=gear reltol=1e-4
 .control
 save i(vsup1) i(vsup2)
-tran 1n 4u
+* 10 ns points: the settling time moved by 1.3 ns against 1 ns points at tt.
+tran 10n 4u
 let i1 = -i(vsup1)
 let i2 = -i(vsup2)
 meas tran i1fin avg i1 from=3.8u to=4u

@@ -27,6 +27,9 @@ set viastack {
 
 proc via {type x y {w 0.2} {h 0.2}} {
     global viastack
+    # centre on the 5 nm grid, so that rounding each edge cannot narrow the cut
+    set x [expr {round($x / 0.005) * 0.005}]
+    set y [expr {round($y / 0.005) * 0.005}]
     foreach layer [dict get $viastack $type] {
         switch $layer {
             m1 {set gx 0.05; set gy 0.05}

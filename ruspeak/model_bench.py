@@ -1,9 +1,10 @@
 # ==============================================================================
 # model_bench.py  the model bench: fit, agreement and long eyes
 # ==============================================================================
-"""`python3 -m ruspeak.model_bench`, signoff's command for the bench `model`. Each deck runs in
-its own folder under $SIGNOFF_DIR (stages, chain_ac, chain_noise, model); figures go to stdout as
-`name = number`, and a failed run or fit exits non-zero."""
+"""`python3 -m ruspeak.model_bench [--long]`, signoff's command for the benches `model` and
+`eyes`. Each deck runs in its own folder under $SIGNOFF_DIR (stages, chain_ac, model; with --long
+also chain_noise and the noisy PRBS15 record); figures go to stdout as `name = number`, and a
+failed run or fit exits non-zero."""
 import argparse
 import os
 import re
@@ -144,8 +145,11 @@ def write_source(path, seq, sigma=0.0):
 # ---- bench -------------------------------------------------------------------------
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m ruspeak.model_bench",
-                            description=__doc__.splitlines()[0]).parse_args(argv)
+    ap = argparse.ArgumentParser(prog="python3 -m ruspeak.model_bench",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true",
+                    help="also the chain's noise run and the noisy PRBS15 record (make eyes)")
+    long_records = ap.parse_args(argv).long
     root = os.getcwd()
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -160,19 +164,20 @@ def main(argv=None):
         if not os.path.isfile(osdi):
             raise FileNotFoundError(f"{OSDI} is not built (make build)")
 
-        # transistors: stage runs, chain ac, chain noise, each in its own folder
+        # transistors: stage runs, chain ac and, for the long records, chain noise
         runs = {}
-        for name, body in (("stages", "benches/model_stages.sp"), ("chain_ac", "benches/ac.sp"),
-                           ("chain_noise", "benches/noise.sp")):
+        benches = [("stages", "benches/model_stages.sp"), ("chain_ac", "benches/ac.sp")]
+        if long_records:
+            benches.append(("chain_noise", "benches/noise.sp"))
+        for name, body in benches:
             runs[name] = os.path.join(folder, name)
             os.makedirs(runs[name], exist_ok=True)
             write_deck(body, os.path.join(runs[name], "run.sp"), root, header, netlist)
             run("run.sp", runs[name], "run.log")
         f_tr, h_tr = _response(runs["chain_ac"], "ac")
         stages, report, misfit = fit_stages(runs["stages"])
-        sigma, vn_in = noise_sigma(runs["chain_noise"])
 
-        # model: fitted cards, then ac, long PRBS7 and PRBS15 with noise
+        # model: fitted cards, then ac, long PRBS7 and, for the long records, PRBS15 with noise
         runs["model"] = os.path.join(folder, "model")
         os.makedirs(runs["model"], exist_ok=True)
         with open(os.path.join(runs["model"], "fit.log"), "w") as fh:
@@ -184,8 +189,12 @@ def main(argv=None):
         extra = [f".include {os.path.join(root, 'model', 'ruspeak_model.spice')}", ".include stages.inc"]
         decks = [("ac", [], {})]
         seq7 = prbs.bits(WARM + 127 * LONG7_PERIODS + TAIL)
-        seq15 = prbs.bits15(WARM + LONG15_BITS + TAIL)
-        for tag, seq, sg in (("p7", seq7, 0.0), ("p15", seq15, sigma)):
+        records = [("p7", seq7, 0.0)]
+        if long_records:
+            sigma, vn_in = noise_sigma(runs["chain_noise"])
+            seq15 = prbs.bits15(WARM + LONG15_BITS + TAIL)
+            records.append(("p15", seq15, sigma))
+        for tag, seq, sg in records:
             write_source(os.path.join(runs["model"], f"src_{tag}.inc"), seq, sg)
             stop = prbs.T_LEAD + len(seq) * prbs.T_BIT
             decks.append((tag, [f".include src_{tag}.inc"], {"TSTOP": f"{stop:.6g}", "TAG": tag}))
@@ -207,9 +216,10 @@ def main(argv=None):
         # The noisy record is judged at the noiseless record's delay: a delay searched on noise
         # rides on the noise.
         p7, delay = _eyes(runs["model"], "p7", seq7, "")
-        p15, _ = _eyes(runs["model"], "p15", seq15, "15", delay, os.path.join(folder, "eye15.png"))
-        figures += p7 + p15 + [("delay_ps", delay * 1e12), ("vn_in_uv", vn_in),
-                               ("noise_sigma_uv", sigma * 1e6)]
+        figures += p7 + [("delay_ps", delay * 1e12)]
+        if long_records:
+            p15, _ = _eyes(runs["model"], "p15", seq15, "15", delay, os.path.join(folder, "eye15.png"))
+            figures += p15 + [("vn_in_uv", vn_in), ("noise_sigma_uv", sigma * 1e6)]
     except (OSError, ValueError, RuntimeError) as err:
         for name, value in figures:
             print(f"{name} = {_fmt(value)}")
