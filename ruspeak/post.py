@@ -1,7 +1,7 @@
 # ==============================================================================
 # post.py  post-processing of the decks
 # ==============================================================================
-"""Post-processing of the decks: `python3 -m ruspeak.post ac|loop|prbs|coils|cell|noise`.
+"""Post-processing of the decks: `python3 -m ruspeak.post ac|s11|loop|prbs|coils|cell|noise`.
 
 Reads the bench's wrdata files from $SIGNOFF_DIR (or --dir) and prints each figure as
 `name = number`. A figure that cannot be measured is not printed: its reason goes to stderr and
@@ -58,6 +58,16 @@ def _ac(folder):
             raise ValueError(f"ac.txt: column {n} is real, a complex vector is expected")
         figs.append((f"bw_{n}_ghz", lambda n=n: measure.bw_ghz(f, d[n] / d["vi"])))
     return figs, (f, h)
+
+
+def _s11(folder):
+    """Input match alone (term_in's bench): vi and ii of ac_main.txt and ac_edges.txt, whose
+    sweep must hold both band edges (ngspice 45's `ac lin 2` stops after its first point)."""
+    d = _with_edges(folder, ["frequency", "vi", "ii"], ["vi", "ii"])
+    for edge in measure.BAND_S11:
+        if not np.any(np.abs(d["frequency"] / edge - 1) < 1e-9):
+            raise ValueError(f"no simulated point at {edge:.3g} Hz")
+    return [("s11_db", lambda: measure.s11_db(d["frequency"], d["vi"], d["ii"]))], None
 
 
 def _noise(folder):
@@ -200,7 +210,7 @@ def _plot(mode, data, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ruspeak.post", description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["ac", "loop", "prbs", "coils", "cell", "noise"])
+    ap.add_argument("mode", choices=["ac", "s11", "loop", "prbs", "coils", "cell", "noise"])
     ap.add_argument("--dir", help="folder with the bench's wrdata files (default: $SIGNOFF_DIR)")
     ap.add_argument("--plot", metavar="FILE.png", help="write a small PNG plot")
     args = ap.parse_args(argv)
@@ -209,10 +219,10 @@ def main(argv=None):
         print("ruspeak.post: SIGNOFF_DIR is not set and no --dir given", file=sys.stderr)
         return 2
     try:
-        if args.mode in ("coils", "cell", "noise"):
+        if args.mode in ("s11", "coils", "cell", "noise"):
             if args.plot:
                 raise ValueError(f"{args.mode} has no plot")
-            figs, data = {"coils": _coils, "cell": _cell, "noise": _noise}[args.mode](folder)
+            figs, data = {"s11": _s11, "coils": _coils, "cell": _cell, "noise": _noise}[args.mode](folder)
         else:
             figs, data = {"ac": _ac, "loop": _loop, "prbs": _prbs}[args.mode](folder)
     except (OSError, ValueError) as err:

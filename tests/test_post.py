@@ -158,6 +158,43 @@ def test_ac_real_vo_fails(tmp_path):
     assert code != 0 and figs == {}
 
 
+def resistive_input(z):
+    """vi and ii of a resistive differential input z driven from 1 V behind 100 ohm."""
+    def make(f):
+        vi = np.full(len(f), z / (z + 100) + 0j)
+        return [("vi", vi), ("ii", vi / z)]
+    return make
+
+
+def test_s11(tmp_path):
+    f = 10 ** np.arange(7, np.log10(2e10) + 1e-9, 0.025)
+    write_plain(tmp_path, f, resistive_input(101.0))
+    code, figs, err = post("s11", "--dir", str(tmp_path))
+    assert code == 0, err
+    assert list(figs) == ["s11_db"]
+    assert figs["s11_db"] == pytest.approx(20 * np.log10(1 / 201), abs=0.01)
+    write_plain(tmp_path, f, resistive_input(50.0))
+    code, figs, err = post("s11", "--dir", str(tmp_path))
+    assert code == 0, err
+    assert figs["s11_db"] == pytest.approx(-9.54, abs=0.005)
+
+
+def test_s11_missing_column_fails(tmp_path):
+    f = 10 ** np.arange(7, np.log10(2e10) + 1e-9, 0.025)
+    write_plain(tmp_path, f, lambda f: resistive_input(100.0)(f)[:1])
+    code, figs, err = post("s11", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "no column ii" in err
+
+
+def test_s11_without_upper_edge_fails(tmp_path):
+    # ngspice 45 writes one point for `ac lin 2 100e6 5e9`
+    f = 10 ** np.arange(7, np.log10(2e10) + 1e-9, 0.025)
+    write_plain(tmp_path, f, resistive_input(100.0))
+    write_table(tmp_path / "ac_edges.txt", ("frequency", np.array([100e6])), resistive_input(100.0)(np.array([100e6])))
+    code, figs, err = post("s11", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "5e+09" in err
+
+
 def test_loop(tmp_path):
     # T = 10 / (1 + s / 2 pi 10 kHz) through a loaded break (Zs = 1 kohm, Zl = 4 kohm), as in test_loop
     f = 10 * 10 ** np.arange(0, 8.0001, 0.05)
