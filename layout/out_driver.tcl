@@ -21,11 +21,11 @@ set yvdd 10.92
 
 # Current widths for 9 mA, at the kit's 2 mA/um (Metal2 to Metal5) and 0.4 mA a cut
 # (Via1 to Via4): drain straps 2.4 um (4.5 mA a side on average, 6.75 mA at full
-# switch into the 100 ohm load), tail bus and column 2.4 um on Metal4 and on Metal5,
-# vss column 3.2 um, vss rail 3.0 um on Metal2 and on Metal3.
+# switch into the 100 ohm load), tail bus 2.4 um and tail column 2.6 um, each on Metal4
+# and on Metal5, vss column 3.2 um, vss rail 3.0 um on Metal2 and on Metal3.
 set strap_h 2.4
 set wt      2.6
-set wvss    2.6
+set wvss    3.2
 set rail_h  3.0
 
 source layout/draw.tcl
@@ -245,7 +245,8 @@ proc replica {xr yr w ys xleft xright} {
 # axis and the n side below it, routed alike. From the left: the tail and vss columns,
 # the drop to the gate buses, the pair, the back-termination pair with a Metal5 vdd
 # plate over it, and the outputs. The tail rows lie below, xmd at the middle row's
-# centre with the replica pair beside it, fed straight down from the gate buses.
+# centre and the replica pair in a gap of the upper row right above it, fed straight
+# down from the gate buses.
 
 if {$ngp % 4} {
     error "ngp = $ngp must be a multiple of 4 (an even count of two-finger units a device)"
@@ -287,8 +288,6 @@ set heads(A) {}
 set heads(B) {}
 set drains(A) {}
 set drains(B) {}
-set units(A) {}
-set units(B) {}
 set gates [list [list [expr {$x0 + 0.255}] D] [list [expr {$xlast - 0.255}] D]]
 for {set u 0} {$u < $ngp} {incr u} {
     set kind [string index $pattern $u]
@@ -307,7 +306,8 @@ foreach xouter [list $x0 $xlast] xg [list [expr {$x0 + 0.255}] [expr {$xlast - 0
 }
 
 # replica feeds: inp from an A unit at the top, inn from a B unit three units to its
-# right at the bottom. The feeds run 3 um apart, so that they couple 0.5 fF and not 3 fF.
+# right at the bottom. The feeds run 3 um apart, because 1 um apart they coupled inp to
+# inn by 2.8 fF.
 set uA [expr {$ngp / 2 + 3}]
 if {[string index $pattern $uA] ne "A" || [string index $pattern [expr {$uA + 3}]] ne "B"} {
     error "units $uA and [expr {$uA + 3}] of $pattern are not A and B"
@@ -364,8 +364,8 @@ set nstart [expr {[tcl::mathfunc::min {*}$drains(A)] - 0.25}]
 rect m3 $pstart $ys0 [expr {$xplate1 + 0.1}] $ys1
 rect m3 $nstart [expr {-$ys1}] [expr {$xplate1 + 0.1}] [expr {-$ys0}]
 
-# gate buses: p on Metal1 over the A contacts, fed on Metal2 past the dummy's contact;
-# n on Metal1 the whole way
+# gate buses: p on Metal1 over the A contacts and fed on Metal2 past the dummy's
+# contact, n on Metal1 the whole way
 set firstA [tcl::mathfunc::min {*}$heads(A)]
 set lastA [tcl::mathfunc::max {*}$heads(A)]
 rect m1 [expr {$firstA - 0.13}] $ytop [expr {$lastA + 0.13}] [expr {$ytop + 0.3}]
@@ -397,6 +397,7 @@ foreach side {1 -1} inst {xrp xrn} {
     hwire via3 $xa $xb $yv 0.1
     hwire via4 $xa $xb $yv 0.1
 }
+
 # vdd: Metal5 over each resistor's vdd half, joined by a trunk across the straps that is
 # only as wide as xrn's current needs, to keep the outputs' coupling to vdd low
 set yplate [expr {$yterm + 1.065 - 0.2}]
@@ -419,7 +420,7 @@ foreach side {1 -1} {
 set rows {}
 foreach yc $yrows b $blocks {
     set r [tail_row out_driver_tail[llength $rows] $xc $yc $b $xcol $xib]
-    if {[dict get $r x1] < $xcol + $wt + 0.3} {
+    if {[dict get $r x1] < $xcol + max($wt, $wvss) + 0.3} {
         error "tail row at $yc starts at [dict get $r x1], over the columns"
     }
     lappend rows $r
@@ -460,7 +461,7 @@ foreach yc $yrows {
     rect via4 [expr {$xcol + 0.2}] [expr {$yc + 0.6}] [expr {$xcol + $wt - 0.2}] [expr {$yc + 4.5}]
 }
 rect via4 [expr {$xcol + 0.2}] -1.0 [expr {$xcol + $wt - 0.2}] 1.0
-vwire m3 $xcm $rail [expr {$tie_n + 0.28}] [expr {$wvss / 2.0}]
+vwire m3 [expr {$xcol + $wvss / 2.0}] $rail [expr {$tie_n + 0.28}] [expr {$wvss / 2.0}]
 
 # vss: the lower row's plate down into the rail
 rect m3 $xcol [expr {$rail - 0.4}] [dict get [lindex $rows 2] x2] [expr {$ylow - 0.4}]

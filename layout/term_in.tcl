@@ -193,9 +193,9 @@ proc pair_row {x0 xlast fw gates drainsA drainsB cov} {
 # ---- the block -----------------------------------------------------------------
 # Origin: x = 0 at the left edge, y = 0 on the signal axis; the p side lies above the
 # axis and the n side below it, routed alike. From the left: the termination pair with
-# its vdd ends facing on the axis, the drop to the gate buses, the pair over the tail
-# column, and the loads. The tail row lies below the n load, its island under the pair's
-# middle.
+# its vdd ends facing on the axis, the drop to the gate buses, the pair with the loads
+# over its right end, and the tail column. The tail row lies below the n load, its right
+# end at the tail column and its island under the pair.
 
 if {$ngp % 4} {
     error "ngp = $ngp must be a multiple of 4 (an even count of two-finger units a device)"
@@ -229,8 +229,8 @@ set xvdd 1.5
 set xvss 1.5
 
 # ---- termination: input ends on the pins' line, vdd ends facing on the axis ----
-# Each input end is centred 0.05 um above the pins' line, so that the two resistors'
-# EXTBlock stand 0.38 um apart (EXTB.b).
+# Each input end is centred 0.05 um off the pins' line, away from the axis, so that the
+# two resistors' EXTBlock stand 0.38 um apart (EXTB.b).
 set yterm [expr {$ypin + 0.05 - 1.065}]
 foreach side {1 -1} inst {xtp xtn} {
     device rppd $inst $xterm [expr {$side * $yterm}] 0 [list w $wterm l $lterm bar 0 guard 0 doports 0]
@@ -238,6 +238,7 @@ foreach side {1 -1} inst {xtp xtn} {
     set xb [expr {$xterm + $wterm / 2.0 - 0.3}]
     hwire via2 $xa $xb [expr {$side * ($ypin + 0.05)}] 0.1
 }
+# vdd ends joined, up to the rail on Metal5
 rect m2 [expr {$xterm - $wterm / 2.0 + 0.07}] [expr {-($yterm - 0.88)}] \
     [expr {$xterm + $wterm / 2.0 - 0.07}] [expr {$yterm - 0.88}]
 stack 2 5 $xvdd 0
@@ -298,8 +299,8 @@ foreach side {1 -1} {
     vwire m3 [expr {$width - 0.2}] [expr {$side * ($ypin - 0.2)}] [expr {$side * ($y2 + 0.2)}] 0.2
 }
 
-# gate buses: p on Metal1 over the A contacts, fed on Metal2 past the dummy's contact;
-# n on Metal1 the whole way
+# gate buses: p on Metal1 over the A contacts and fed on Metal2 past the dummy's
+# contact, n on Metal1 the whole way
 set firstA [tcl::mathfunc::min {*}$heads(A)]
 set lastA [tcl::mathfunc::max {*}$heads(A)]
 rect m1 [expr {$firstA - 0.13}] $ytop [expr {$lastA + 0.13}] [expr {$ytop + 0.3}]
