@@ -470,8 +470,9 @@ rect m3 $xcol [expr {$rail - 0.4}] [dict get [lindex $rows 2] x2] [expr {$ylow -
 vwire m5 $xib $bottom [expr {[lindex $yrows 0] + 5.89}] 0.3
 
 # ---- substrate ties, vss rail and vdd rail ----
+# The ties' diffusion stops 0.03 um inside the cell, where its pSD ends.
 foreach y [list $tie_n [expr {$tie_n - 12.8}] [expr {$tie_n - 25.6}] $rail] {
-    rect psd 0 [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+    rect psd 0.03 [expr {$y - 0.37}] [expr {$width - 0.03}] [expr {$y + 0.37}]
     rect psc 0.3 [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
     rect m1 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
     stack 1 3 $xcm $y

@@ -355,8 +355,9 @@ stack 2 5 $xib $yib
 vwire m5 $xib $bottom [expr {$yib + 0.2}] 0.3
 
 # ---- substrate ties, vss rail and vdd rail ----
+# The ties' diffusion stops 0.03 um inside the cell, where its pSD ends.
 foreach y [list $tie_n $rail] {
-    rect psd 0 [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+    rect psd 0.03 [expr {$y - 0.37}] [expr {$width - 0.03}] [expr {$y + 0.37}]
     rect psc 0.3 [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
     rect m1 0 [expr {$y - 0.28}] $width [expr {$y + 0.28}]
 }
