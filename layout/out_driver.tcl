@@ -408,11 +408,12 @@ via via5 $xterm [expr {$yvdd + 1.5}] [expr {$xplate1 - $xplate0 - 0.2}] 1.6
 via via6 $xterm [expr {$yvdd + 1.5}] [expr {$xplate1 - $xplate0 - 0.2}] 1.9
 
 # ---- outputs: the straps up to Metal5 over the resistors' right end, on to the edge ----
-# 2.4 um of Metal5 carries 4.8 mA, the most that a 50 ohm load to vdd draws from a pin.
+# 2.4 um of Metal5 and 16 cuts a level carry 4.8 mA, the most that a 50 ohm load to vdd
+# draws from a pin.
 foreach side {1 -1} {
     set y [expr {$side * $yo}]
-    via via3 $xo $y 1.6 1.6
-    via via4 $xo $y 1.6 1.6
+    via via3 $xo $y 2.0 2.0
+    via via4 $xo $y 2.0 2.0
     hwire m5 [expr {$xo - 0.85}] $width $y 1.2
 }
 
