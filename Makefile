@@ -36,7 +36,7 @@ build: cells/ctrl.spice benches/prbs7_src.inc build/model/ruspeak_stage.osdi
 MAGICRC := $(CTRL_PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-LEAVES := gain_chain offset_loop
+LEAVES := gain_chain term_in out_driver offset_loop
 
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/ruspeak_core.gds
 
