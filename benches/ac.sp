@@ -39,7 +39,8 @@ foreach run 1 2
     ac dec 40 10 40e9
     set tag = main
   else
-    ac lin 2 100e6 5e9
+    * three points: ngspice 45 stops `ac lin 2` after its first point
+    ac lin 3 100e6 5e9
     set tag = edges
   end
   let vo = v(outp) - v(outn)

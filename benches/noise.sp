@@ -59,7 +59,8 @@ noise v(outp, outn) vd dec 40 10e3 20e9
 * A swept .noise leaves its integrated plot current: the spectra are in the one before it.
 setplot previous
 wrdata noise_main.txt onoise_spectrum
-noise v(outp, outn) vd lin 2 1e9 7.5e9
+* three points, as the ac sweep below
+noise v(outp, outn) vd lin 3 1e9 7.5e9
 setplot previous
 wrdata noise_edges.txt onoise_spectrum
 
@@ -70,7 +71,8 @@ foreach run 1 2
     ac dec 40 10e3 20e9
     set tag = main
   else
-    ac lin 2 1e9 7.5e9
+    * three points: ngspice 45 stops `ac lin 2` after its first point
+    ac lin 3 1e9 7.5e9
     set tag = edges
   end
   let vo = v(outp) - v(outn)

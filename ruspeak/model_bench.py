@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import eye, fit, measure, noise, prbs, wrdata
+from . import eye, fit, measure, noise, post, prbs, wrdata
 
 OSDI = "build/model/ruspeak_stage.osdi"
 STAGES = 11                    # term_in, nine gain cells, driver
@@ -116,9 +116,9 @@ def noise_sigma(folder):
     noise at the pins (uV), from the noise deck's run in folder. The injected noise is white over
     noise.BAND with the density that, through the transistor chain's own gain from the EMF, gives
     its .noise output over that band."""
-    f, vn = _joined(folder, "noise", "onoise_spectrum")
-    f_ac, h_emf = _joined(folder, "ac", "vo")
-    _, vi = _joined(folder, "ac", "vi")
+    f, vn = _joined(folder, "noise", "onoise_spectrum", post.NOISE_EDGES)
+    f_ac, h_emf = _joined(folder, "ac", "vo", post.NOISE_EDGES)
+    _, vi = _joined(folder, "ac", "vi", post.NOISE_EDGES)
     # ngspice steps its noise and ac sweeps a little apart: the gain is read on the noise points
     if f_ac[0] > f[0] * (1 + 1e-6) or f_ac[-1] < f[-1] * (1 - 1e-6):
         raise ValueError("the noise deck's ac sweep does not span its noise sweep")
@@ -242,17 +242,10 @@ def _insert_control(path, lines):
         fh.write(text.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n", 1))
 
 
-def _joined(folder, stem, column):
-    """(f, column) of STEM_main.txt with the exact points of STEM_edges.txt merged in."""
-    m = wrdata.read(os.path.join(folder, f"{stem}_main.txt"))
-    e = wrdata.read(os.path.join(folder, f"{stem}_edges.txt"))
-    for d in (m, e):
-        if "frequency" not in d or column not in d:
-            raise ValueError(f"{folder}/{stem}: no column {column}")
-    f = np.concatenate([m["frequency"], e["frequency"]])
-    v = np.concatenate([m[column], e[column]])
-    f, idx = np.unique(f, return_index=True)
-    return f, v[idx]
+def _joined(folder, stem, column, edges=post.AC_EDGES):
+    """(f, column) of STEM_main.txt with the exact points of STEM_edges.txt in their place."""
+    d = post.with_edges(folder, ["frequency", column], [], stem=stem, edges=edges)
+    return d["frequency"], d[column]
 
 
 def _response(folder, stem):

@@ -29,22 +29,30 @@ def _columns(path, names, complex_names=()):
     return data
 
 
-def _with_edges(folder, names, complex_names, stem="ac"):
-    """The main sweep (ac_main.txt) with the band-edge points of ac_edges.txt put in its place,
-    so that the band edges (100 MHz and 5 GHz) are simulated points and not interpolated ones.
-    The noise bench's files are noise_main.txt and noise_edges.txt (stem "noise")."""
+# exact points that each bench's second sweep must hold
+AC_EDGES    = (100e6, 5e9)          # the group-delay and input-match band
+NOISE_EDGES = (1e9, 7.5e9)          # the gain reference and the noise band's top
+
+
+def with_edges(folder, names, complex_names, stem="ac", edges=AC_EDGES):
+    """The main sweep (STEM_main.txt) with the points of STEM_edges.txt put in its place, so that
+    the band edges are simulated points and not interpolated ones. Each of edges must be a point
+    of STEM_edges.txt: ngspice 45's `ac lin 2` stops after its first point."""
     main = _columns(os.path.join(folder, f"{stem}_main.txt"), names, complex_names)
-    edges = _columns(os.path.join(folder, f"{stem}_edges.txt"), names, complex_names)
-    if set(main) != set(edges):
+    edge = _columns(os.path.join(folder, f"{stem}_edges.txt"), names, complex_names)
+    if set(main) != set(edge):
         raise ValueError(f"{stem}_main.txt and {stem}_edges.txt hold different columns")
-    f_main, f_edge = main["frequency"], edges["frequency"]
+    f_main, f_edge = main["frequency"], edge["frequency"]
+    for f in edges:
+        if not np.any(np.abs(f_edge / f - 1) < 1e-9):
+            raise ValueError(f"{stem}_edges.txt: no simulated point at {f:.4g} Hz")
     keep = np.all(np.abs(f_main[:, None] / f_edge[None, :] - 1) > 1e-9, axis=1)
     order = np.argsort(np.concatenate([f_main[keep], f_edge]), kind="stable")
-    return {n: np.concatenate([main[n][keep], edges[n]])[order] for n in main}
+    return {n: np.concatenate([main[n][keep], edge[n]])[order] for n in main}
 
 
 def _ac(folder):
-    d = _with_edges(folder, ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
+    d = with_edges(folder, ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
     f, h = d["frequency"], d["vo"] / d["vi"]
     figs = [("gain_db", lambda: measure.gain_db(f, h)),
             ("bw_ghz", lambda: measure.bw_ghz(f, h)),
@@ -61,20 +69,16 @@ def _ac(folder):
 
 
 def _s11(folder):
-    """Input match alone (term_in's bench): vi and ii of ac_main.txt and ac_edges.txt, whose
-    sweep must hold both band edges (ngspice 45's `ac lin 2` stops after its first point)."""
-    d = _with_edges(folder, ["frequency", "vi", "ii"], ["vi", "ii"])
-    for edge in measure.BAND_S11:
-        if not np.any(np.abs(d["frequency"] / edge - 1) < 1e-9):
-            raise ValueError(f"no simulated point at {edge:.3g} Hz")
+    """Input match alone (term_in's bench): vi and ii of ac_main.txt and ac_edges.txt."""
+    d = with_edges(folder, ["frequency", "vi", "ii"], ["vi", "ii"])
     return [("s11_db", lambda: measure.s11_db(d["frequency"], d["vi"], d["ii"]))], None
 
 
 def _noise(folder):
     """Output noise density (onoise_spectrum, V/sqrt(Hz)) and the gain from the pins (vo / vi),
     each with its 1 GHz and 7.5 GHz points simulated exactly."""
-    a = _with_edges(folder, ["frequency", "vo", "vi"], ["vo", "vi"])
-    n = _with_edges(folder, ["frequency", "onoise_spectrum"], [], stem="noise")
+    a = with_edges(folder, ["frequency", "vo", "vi"], ["vo", "vi"], edges=NOISE_EDGES)
+    n = with_edges(folder, ["frequency", "onoise_spectrum"], [], stem="noise", edges=NOISE_EDGES)
     if np.iscomplexobj(n["onoise_spectrum"]):
         raise ValueError("noise: column onoise_spectrum is complex, a real density is expected")
     f_ac, h = a["frequency"], a["vo"] / a["vi"]

@@ -173,8 +173,8 @@ def test_post_noise_nan(tmp_path):
 def test_post_noise_short_sweep(tmp_path):
     write_bench(tmp_path, hi=7e9, edges=np.array([1e9, 7e9]))
     code, figs, err = post(tmp_path)
-    assert code != 0 and "vn_in_uv" not in figs and "vo_noise_mv" not in figs
-    assert "vn_in_uv not measured" in err
+    assert code != 0 and figs == {}
+    assert "no simulated point at 7.5e+09 Hz" in err
 
 
 def test_post_noise_missing_edges(tmp_path):

@@ -100,19 +100,28 @@ def test_ac_garbled_fails(tmp_path):
 
 
 def test_ac_edges_are_simulated_points(tmp_path):
-    from ruspeak.post import _with_edges
+    from ruspeak.post import with_edges
     write_ac(tmp_path)
     fe = np.array([100e6, 5e9])
     marked = [("vo", np.array([7 + 0j, 9 + 0j])), ("vi", fe + 0j), ("ii", fe + 0j),
               ("n1", fe + 0j), ("n2", fe + 0j)]
     write_table(tmp_path / "ac_edges.txt", ("frequency", fe), marked)
-    d = _with_edges(str(tmp_path), ["frequency", "vo"], ["vo"])
+    d = with_edges(str(tmp_path), ["frequency", "vo"], ["vo"])
     assert np.all(np.diff(d["frequency"]) > 0)
     at = {f: v for f, v in zip(d["frequency"], d["vo"])}
     assert at[100e6] == 7 and at[5e9] == 9          # 100 MHz replaced the main sweep's own point
     (tmp_path / "ac_edges.txt").unlink()
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and figs == {} and "ac_edges.txt" in err
+
+
+def test_ac_edges_without_5ghz_fail(tmp_path):
+    write_ac(tmp_path)
+    fe = np.array([100e6])
+    write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
+                [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j), ("n1", fe + 0j), ("n2", fe + 0j)])
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "no simulated point at 5e+09 Hz" in err
 
 
 def test_ac_edges_with_other_columns_fail(tmp_path):
