@@ -24,31 +24,32 @@ rsn sn inn 50
 * every coil scaled to near zero, so each stage's own -3 dB point gives its whole node C
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak lscale=1e-6
 
+.option klu
 .control
 * load resistance of each stage at this corner: its drop over the current in its coil
 op
 let rdc0 = (v(xdut.xr.l0p) - v(xdut.xr.xcore.n0p)) / i(l.xdut.xr.xl0p.l1)
 foreach k 1 2 3 4 5 6 7 8
-  let rdc{$k} = (v(xdut.xr.l{$k}p) - v(xdut.xr.xcore.xchain.n{$k}p)) / i(l.xdut.xr.xl{$k}p.l1)
+  let rdc{$k} = (v(xdut.xr.l{$k}p) - v(xdut.xr.xcore.xchain_n{$k}p)) / i(l.xdut.xr.xl{$k}p.l1)
 end
 let rdc9 = (v(xdut.xr.l9p) - v(xdut.xr.xcore.s9p)) / i(l.xdut.xr.xl9p.l1)
 
 save v(inp) v(inn) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0n) v(xdut.xr.xcore.s9p) v(xdut.xr.xcore.s9n)
-+ v(xdut.xr.xcore.xchain.n1p) v(xdut.xr.xcore.xchain.n1n) v(xdut.xr.xcore.xchain.n2p) v(xdut.xr.xcore.xchain.n2n)
-+ v(xdut.xr.xcore.xchain.n3p) v(xdut.xr.xcore.xchain.n3n) v(xdut.xr.xcore.xchain.n4p) v(xdut.xr.xcore.xchain.n4n)
-+ v(xdut.xr.xcore.xchain.n5p) v(xdut.xr.xcore.xchain.n5n) v(xdut.xr.xcore.xchain.n6p) v(xdut.xr.xcore.xchain.n6n)
-+ v(xdut.xr.xcore.xchain.n7p) v(xdut.xr.xcore.xchain.n7n) v(xdut.xr.xcore.xchain.n8p) v(xdut.xr.xcore.xchain.n8n)
++ v(xdut.xr.xcore.xchain_n1p) v(xdut.xr.xcore.xchain_n1n) v(xdut.xr.xcore.xchain_n2p) v(xdut.xr.xcore.xchain_n2n)
++ v(xdut.xr.xcore.xchain_n3p) v(xdut.xr.xcore.xchain_n3n) v(xdut.xr.xcore.xchain_n4p) v(xdut.xr.xcore.xchain_n4n)
++ v(xdut.xr.xcore.xchain_n5p) v(xdut.xr.xcore.xchain_n5n) v(xdut.xr.xcore.xchain_n6p) v(xdut.xr.xcore.xchain_n6n)
++ v(xdut.xr.xcore.xchain_n7p) v(xdut.xr.xcore.xchain_n7n) v(xdut.xr.xcore.xchain_n8p) v(xdut.xr.xcore.xchain_n8n)
 ac dec 40 1e7 100e9
 let vi = v(inp) - v(inn)
 let n1 = v(xdut.xr.xcore.n0p) - v(xdut.xr.xcore.n0n)
-let n2 = v(xdut.xr.xcore.xchain.n1p) - v(xdut.xr.xcore.xchain.n1n)
-let n3 = v(xdut.xr.xcore.xchain.n2p) - v(xdut.xr.xcore.xchain.n2n)
-let n4 = v(xdut.xr.xcore.xchain.n3p) - v(xdut.xr.xcore.xchain.n3n)
-let n5 = v(xdut.xr.xcore.xchain.n4p) - v(xdut.xr.xcore.xchain.n4n)
-let n6 = v(xdut.xr.xcore.xchain.n5p) - v(xdut.xr.xcore.xchain.n5n)
-let n7 = v(xdut.xr.xcore.xchain.n6p) - v(xdut.xr.xcore.xchain.n6n)
-let n8 = v(xdut.xr.xcore.xchain.n7p) - v(xdut.xr.xcore.xchain.n7n)
-let n9 = v(xdut.xr.xcore.xchain.n8p) - v(xdut.xr.xcore.xchain.n8n)
+let n2 = v(xdut.xr.xcore.xchain_n1p) - v(xdut.xr.xcore.xchain_n1n)
+let n3 = v(xdut.xr.xcore.xchain_n2p) - v(xdut.xr.xcore.xchain_n2n)
+let n4 = v(xdut.xr.xcore.xchain_n3p) - v(xdut.xr.xcore.xchain_n3n)
+let n5 = v(xdut.xr.xcore.xchain_n4p) - v(xdut.xr.xcore.xchain_n4n)
+let n6 = v(xdut.xr.xcore.xchain_n5p) - v(xdut.xr.xcore.xchain_n5n)
+let n7 = v(xdut.xr.xcore.xchain_n6p) - v(xdut.xr.xcore.xchain_n6n)
+let n8 = v(xdut.xr.xcore.xchain_n7p) - v(xdut.xr.xcore.xchain_n7n)
+let n9 = v(xdut.xr.xcore.xchain_n8p) - v(xdut.xr.xcore.xchain_n8n)
 let n10 = v(xdut.xr.xcore.s9p) - v(xdut.xr.xcore.s9n)
 
 * load resistances and coils in use as real columns

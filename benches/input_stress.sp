@@ -16,14 +16,14 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
 .option method=gear reltol=5e-4
 .control
-save v(inp) v(inn) v(vdd) v(xdut.xr.xcore.xin.tail) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0n)
+save v(inp) v(inn) v(vdd) v(xdut.xr.xcore.xin_tail) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0n)
 dc vdm 0 4 0.02
 
 * The higher pin drives the on side's gate to the supply plus its amplitude, so its gate-source
 * and gate-drain voltages are the ones held to the supply here. The tail and the termination
 * are not checked.
 let apin = (v(inp) - v(inn)) / 2
-let vgs_on = v(inp) - v(xdut.xr.xcore.xin.tail)
+let vgs_on = v(inp) - v(xdut.xr.xcore.xin_tail)
 let vgd_on = v(inp) - v(xdut.xr.xcore.n0n)
 let gd_more = vgd_on gt vgs_on
 let stress = gd_more * vgd_on + (1 - gd_more) * vgs_on

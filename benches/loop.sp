@@ -29,6 +29,7 @@ vmxn son2 jn 0
 vmyn jn sin2 0
 iinjp 0 jp dc 0 ac 0.5 0
 iinjn 0 jn dc 0 ac 0.5 180
+.option klu
 .control
 save v(sop) v(son) v(sip) v(sin) i(vmxp) i(vmyp) i(vmxn) i(vmyn)
 ac dec 20 1 1e10

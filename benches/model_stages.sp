@@ -19,13 +19,13 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 sop son hold hold vdd 0 ruspeak
 rholdp sop hold 1meg
 rholdn son hold 1meg
 
-.option method=gear reltol=5e-4
+.option method=gear reltol=5e-4 klu
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n0p) v(xdut.xcore.n0n) v(xdut.xcore.s9p) v(xdut.xcore.s9n)
-+ v(xdut.xcore.xchain.n1p) v(xdut.xcore.xchain.n1n) v(xdut.xcore.xchain.n2p) v(xdut.xcore.xchain.n2n)
-+ v(xdut.xcore.xchain.n3p) v(xdut.xcore.xchain.n3n) v(xdut.xcore.xchain.n4p) v(xdut.xcore.xchain.n4n)
-+ v(xdut.xcore.xchain.n5p) v(xdut.xcore.xchain.n5n) v(xdut.xcore.xchain.n6p) v(xdut.xcore.xchain.n6n)
-+ v(xdut.xcore.xchain.n7p) v(xdut.xcore.xchain.n7n) v(xdut.xcore.xchain.n8p) v(xdut.xcore.xchain.n8n)
++ v(xdut.xcore.xchain_n1p) v(xdut.xcore.xchain_n1n) v(xdut.xcore.xchain_n2p) v(xdut.xcore.xchain_n2n)
++ v(xdut.xcore.xchain_n3p) v(xdut.xcore.xchain_n3n) v(xdut.xcore.xchain_n4p) v(xdut.xcore.xchain_n4n)
++ v(xdut.xcore.xchain_n5p) v(xdut.xcore.xchain_n5n) v(xdut.xcore.xchain_n6p) v(xdut.xcore.xchain_n6n)
++ v(xdut.xcore.xchain_n7p) v(xdut.xcore.xchain_n7n) v(xdut.xcore.xchain_n8p) v(xdut.xcore.xchain_n8n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -46,14 +46,14 @@ foreach run 1 2 3
   end
   let s0 = v(inp) - v(inn)
   let s1 = v(xdut.xcore.n0p) - v(xdut.xcore.n0n)
-  let s2 = v(xdut.xcore.xchain.n1p) - v(xdut.xcore.xchain.n1n)
-  let s3 = v(xdut.xcore.xchain.n2p) - v(xdut.xcore.xchain.n2n)
-  let s4 = v(xdut.xcore.xchain.n3p) - v(xdut.xcore.xchain.n3n)
-  let s5 = v(xdut.xcore.xchain.n4p) - v(xdut.xcore.xchain.n4n)
-  let s6 = v(xdut.xcore.xchain.n5p) - v(xdut.xcore.xchain.n5n)
-  let s7 = v(xdut.xcore.xchain.n6p) - v(xdut.xcore.xchain.n6n)
-  let s8 = v(xdut.xcore.xchain.n7p) - v(xdut.xcore.xchain.n7n)
-  let s9 = v(xdut.xcore.xchain.n8p) - v(xdut.xcore.xchain.n8n)
+  let s2 = v(xdut.xcore.xchain_n1p) - v(xdut.xcore.xchain_n1n)
+  let s3 = v(xdut.xcore.xchain_n2p) - v(xdut.xcore.xchain_n2n)
+  let s4 = v(xdut.xcore.xchain_n3p) - v(xdut.xcore.xchain_n3n)
+  let s5 = v(xdut.xcore.xchain_n4p) - v(xdut.xcore.xchain_n4n)
+  let s6 = v(xdut.xcore.xchain_n5p) - v(xdut.xcore.xchain_n5n)
+  let s7 = v(xdut.xcore.xchain_n6p) - v(xdut.xcore.xchain_n6n)
+  let s8 = v(xdut.xcore.xchain_n7p) - v(xdut.xcore.xchain_n7n)
+  let s9 = v(xdut.xcore.xchain_n8p) - v(xdut.xcore.xchain_n8n)
   let s10 = v(xdut.xcore.s9p) - v(xdut.xcore.s9n)
   let s11 = v(outp) - v(outn)
   wrdata stages_{$tag}.txt s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
@@ -63,14 +63,14 @@ end
 op
 let c0 = (v(inp) + v(inn)) / 2
 let c1 = (v(xdut.xcore.n0p) + v(xdut.xcore.n0n)) / 2
-let c2 = (v(xdut.xcore.xchain.n1p) + v(xdut.xcore.xchain.n1n)) / 2
-let c3 = (v(xdut.xcore.xchain.n2p) + v(xdut.xcore.xchain.n2n)) / 2
-let c4 = (v(xdut.xcore.xchain.n3p) + v(xdut.xcore.xchain.n3n)) / 2
-let c5 = (v(xdut.xcore.xchain.n4p) + v(xdut.xcore.xchain.n4n)) / 2
-let c6 = (v(xdut.xcore.xchain.n5p) + v(xdut.xcore.xchain.n5n)) / 2
-let c7 = (v(xdut.xcore.xchain.n6p) + v(xdut.xcore.xchain.n6n)) / 2
-let c8 = (v(xdut.xcore.xchain.n7p) + v(xdut.xcore.xchain.n7n)) / 2
-let c9 = (v(xdut.xcore.xchain.n8p) + v(xdut.xcore.xchain.n8n)) / 2
+let c2 = (v(xdut.xcore.xchain_n1p) + v(xdut.xcore.xchain_n1n)) / 2
+let c3 = (v(xdut.xcore.xchain_n2p) + v(xdut.xcore.xchain_n2n)) / 2
+let c4 = (v(xdut.xcore.xchain_n3p) + v(xdut.xcore.xchain_n3n)) / 2
+let c5 = (v(xdut.xcore.xchain_n4p) + v(xdut.xcore.xchain_n4n)) / 2
+let c6 = (v(xdut.xcore.xchain_n5p) + v(xdut.xcore.xchain_n5n)) / 2
+let c7 = (v(xdut.xcore.xchain_n6p) + v(xdut.xcore.xchain_n6n)) / 2
+let c8 = (v(xdut.xcore.xchain_n7p) + v(xdut.xcore.xchain_n7n)) / 2
+let c9 = (v(xdut.xcore.xchain_n8p) + v(xdut.xcore.xchain_n8n)) / 2
 let c10 = (v(xdut.xcore.s9p) + v(xdut.xcore.s9n)) / 2
 let c11 = (v(outp) + v(outn)) / 2
 wrdata stages_cm.txt c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11

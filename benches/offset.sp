@@ -14,6 +14,7 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
+.option klu
 .control
 save v(outp) v(outn) v(inp) v(inn)
 op

@@ -15,17 +15,18 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-* The operating point at ss_cold does not converge with reltol 1e-4 (gmin and source stepping
-* both fail); 5e-4 converges at every corner and gear still avoids the timestep stalls.
-.option method=gear reltol=5e-4
+* The extracted macro holds metal islands joined to the circuit by capacitance alone: rshunt
+* gives each a 1 Tohm path, without which gmin and source stepping both fail at ss_cold. KLU
+* halves the run against Sparse with the same figures, and gear avoids the timestep stalls.
+.option method=gear reltol=5e-4 klu rshunt=1e12
 .control
-save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xcore.xofc.fp) v(xdut.xr.xcore.xofc.fn) v(xdut.xr.xcore.xdrv.tail)
+save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xcore.xofc_fp) v(xdut.xr.xcore.xofc_fn) v(xdut.xr.xcore.xdrv_tail)
 * A 5 ps step limit, a sixth of an edge: against 1 ps it moved the swing by 0.06 % and the
 * crossings by under 1 ps at tt, and the run is four times shorter.
 tran 1p 28.2n 0 5p
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
-let vf = v(xdut.xr.xcore.xofc.fp) - v(xdut.xr.xcore.xofc.fn)
+let vf = v(xdut.xr.xcore.xofc_fp) - v(xdut.xr.xcore.xofc_fn)
 meas tran vf0 find vf at=0
 let vfilt0_mv = vf0 * 1000
 print vfilt0_mv
@@ -34,7 +35,7 @@ meas tran pavg avg psup from=1n to=28.2n
 let power_mw = pavg * 1000
 print power_mw
 * driver's lowest drain-to-tail voltage
-let vdmin = v(outp) - v(xdut.xr.xcore.xdrv.tail)
+let vdmin = v(outp) - v(xdut.xr.xcore.xdrv_tail)
 meas tran vds_drv_min min vdmin from=2n to=28.2n
 set wr_singlescale
 set wr_vecnames

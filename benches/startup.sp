@@ -37,7 +37,9 @@ rl2 outp2 outn2 100
 cp2 outp2 0 100f
 cn2 outn2 0 100f
 
-.option method=gear reltol=1e-4
+* KLU and reltol 5e-4 make the run 2.4 times shorter than Sparse at 1e-4; the settling time
+* moved by 0.4 ns at tt.
+.option method=gear reltol=5e-4 klu rshunt=1e12
 .control
 save i(vsup1) i(vsup2)
 * 10 ns points: the settling time moved by 1.3 ns against 1 ns points at tt.

@@ -18,15 +18,15 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
 * The default reltol: at ss_cold the operating points of codes 0 and 7 did not converge at
 * 1e-4, and at tt the two give the same swing within 0.02 %.
-.option method=gear
+.option method=gear klu
 .csparam vdd_pin={vdd}
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd)
-+ xdut.xr.xcore.xchain.xg1.tail xdut.xr.xcore.xchain.xg2.tail xdut.xr.xcore.xchain.xg3.tail
-+ xdut.xr.xcore.xchain.xg4.tail xdut.xr.xcore.xchain.xg5.tail xdut.xr.xcore.xchain.xg6.tail
-+ xdut.xr.xcore.xchain.xg7.tail xdut.xr.xcore.xchain.xg8.tail xdut.xr.xcore.xchain.xg9.tail
++ xdut.xr.xcore.xchain_xg1_tail xdut.xr.xcore.xchain_xg2_tail xdut.xr.xcore.xchain_xg3_tail
++ xdut.xr.xcore.xchain_xg4_tail xdut.xr.xcore.xchain_xg5_tail xdut.xr.xcore.xchain_xg6_tail
++ xdut.xr.xcore.xchain_xg7_tail xdut.xr.xcore.xchain_xg8_tail xdut.xr.xcore.xchain_xg9_tail
 
 * ---- codes 0, 3 and 7 ----------------------------------------------------------------
 * Every analysis starts with no plot but const, and every figure with a sentinel that only a
@@ -64,9 +64,9 @@ foreach code $codes
   let idd = -1e9
   let idd = -i(vdd)*1000
   let vtail = 1e9
-  let vtail = v(xdut.xr.xcore.xchain.xg1.tail)
+  let vtail = v(xdut.xr.xcore.xchain_xg1_tail)
   foreach k 2 3 4 5 6 7 8 9
-    let vtail = min(vtail, v(xdut.xr.xcore.xchain.xg{$k}.tail))
+    let vtail = min(vtail, v(xdut.xr.xcore.xchain_xg{$k}_tail))
   end
   if idd < -1e8
     set ok = 0

@@ -8,11 +8,11 @@
 * legs, split into two halves of opposite orientation so that each leg carries one top and one
 * bottom plate: the same differential time constant as two grounded capacitors from a quarter
 * of the area.
-xrfp sip fp vss rhigh w=0.5u l=728u b=0      ; 1456 squares: 2.0 Mohm a side with the head piece
+xrfp sip fp vss rhigh w=0.5u l=728u b=0      ; 1456 squares, 2.36 Mohm in the kit's model
 xrfn sin fn vss rhigh w=0.5u l=728u b=0
 * Each half is four units of 28.85 um, the area of one 57.7 um plate, because the kit's generator
 * draws a cap_cmim of at most 30 um a side.
-xcfa1 fp fn cap_cmim w=28.85u l=28.85u       ; 5 pF a half, 10 pF in all: 2 R C = 40 us
+xcfa1 fp fn cap_cmim w=28.85u l=28.85u       ; 5 pF a half, 10 pF in all: 2 R C = 47.5 us at tt
 xcfa2 fp fn cap_cmim w=28.85u l=28.85u
 xcfa3 fp fn cap_cmim w=28.85u l=28.85u
 xcfa4 fp fn cap_cmim w=28.85u l=28.85u

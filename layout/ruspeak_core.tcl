@@ -12,22 +12,23 @@ set leaves {term_in gain_chain out_driver offset_loop bias_tree}
 # floorplan (um): x = 0 the macro's left edge, y = 0 the signal axis
 set strap_x1  0.5                     ;# vdd (TopMetal2) and vss (TopMetal1) straps, one over the other
 set strap_x2  5.5
-set column_x0 7.5                     ;# first bias line of the column, Metal5, 1 um pitch
+set column_x0 7.5                     ;# first bias line of the column, Metal5 at the tracks' pitch
 set term_x    21.0                    ;# term_in's left edge
-set gap_in    4.5                     ;# term_in to gain_chain: the injection risers
+set gap_in    9.0                     ;# term_in to gain_chain: the injection risers, 6 um apart
 set gap_out   7.5                     ;# gain_chain to out_driver: the sense taps
 set margin    1.0                     ;# right of the last leaf
 set bus_h     1.5                     ;# vss bus under the row, Metal3
-set track     1.0                     ;# channel pitch, Metal4 tracks of 0.4 um
-set loop_gap  1.5                     ;# last track to the loop's top edge
+set track     0.8                     ;# channel pitch, Metal4 tracks of 0.4 um
+set loop_gap  1.0                     ;# last track to the loop's top edge
 set bias_gap  2.0                     ;# loop's rail to the bias tree's vdd rail
 set bias_x    21.0                    ;# bias tree's left edge
 set head_l    7.35                    ;# sense tap head pieces, rhigh 0.5 um, 20 kohm
 set head_end  3.955                   ;# body centre to the centre of a contact head
 
-# bias lines: the column's order from the left, then the channel's tracks from the top
+# bias lines: the column's order from the left, then the channel's tracks from the top; the
+# loop's break shares the first four tracks at the right end, past the lines' last stubs
 set bias_lines {ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 ib_drv ib_ofc}
-set tracks {ib_in ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 ib_drv sop son sin sip}
+set tracks {{ib_in sop} {ib_g1 son} {ib_g2 sin} {ib_g3 sip} ib_g4 ib_g5 ib_g6 ib_g7 ib_g8 ib_g9 ib_drv}
 
 # ---- leaf geometry ---------------------------------------------------------------
 
@@ -96,17 +97,18 @@ set row_top [tcl::mathfunc::max [top term_in] [top gain_chain] [top out_driver]]
 set bus_y2 [expr {$row_bottom - 1.0}]
 set bus_y1 [expr {$bus_y2 - $bus_h}]
 set k 0
-foreach name $tracks {
-    set track_y($name) [expr {$bus_y1 - 1.5 - $k * $track}]
+foreach slot $tracks {
+    foreach name $slot {set track_y($name) [expr {$bus_y1 - 1.0 - $k * $track}]}
     incr k
 }
-set channel_bottom [expr {$bus_y1 - 1.5 - ($k - 1) * $track - 0.2}]
+set channel_bottom [expr {$bus_y1 - 1.0 - ($k - 1) * $track - 0.2}]
 
 # loop: its feedback drains rise in the gap between term_in and gain_chain
-set riser_p [expr {$chain_x - $gap_in + 1.4}]
+set riser(p) [expr {$chain_x - $gap_in + 1.5}]
+set riser(n) [expr {$chain_x - 1.5}]
 lassign $pin(offset_loop,injp) injp_x
 set loop_top [expr {$channel_bottom - $loop_gap}]
-set origin(offset_loop) [list [expr {$riser_p - $injp_x}] [expr {$loop_top - [top offset_loop]}]]
+set origin(offset_loop) [list [expr {$riser(p) - $injp_x}] [expr {$loop_top - [top offset_loop]}]]
 set loop_bottom [expr {$loop_top - [height offset_loop]}]
 
 # bias tree under the loop
@@ -164,6 +166,11 @@ foreach side {p n} sign {1 -1} {
     device rhigh xrs$side $tap_x($side) $yc 0 [list w 0.5 l $head_l bar 0 guard 0 doports 0]
     set near [expr {$yc - $sign * $head_end}]
     set far($side) [expr {$yc + $sign * $head_end}]
+
+    # the heads' Metal1 again in the macro's own cell, so that its abstract covers it
+    foreach y [list $near $far($side)] {
+        rect m1 [expr {$tap_x($side) - 0.23}] [expr {$y - 0.145}] [expr {$tap_x($side) + 0.23}] [expr {$y + 0.145}]
+    }
     later via via2 $tap_x($side) $near
     vwire m3 $tap_x($side) $yb $near 0.2
 }
@@ -180,12 +187,17 @@ foreach side {p n} {
 # ---- offset loop ---------------------------------------------------------------------
 
 # feedback drains up to term_in's outputs
+# The drains leave the loop 2.3 um apart; n steps over to its own riser at once, because two
+# risers side by side over 80 um couple 3 fF, which the differential signal sees twice.
 foreach side {p n} {
     lassign [at offset_loop inj$side] x y
+    set yj [expr {$y + 0.6}]
     later stack 3 5 $x $y
+    vwire m5 $x $y $yj 0.15
+    hwire m5 [expr {min($x, $riser($side)) - 0.15}] [expr {max($x, $riser($side)) + 0.15}] $yj 0.15
     set yb [yat term_in out$side]
-    vwire m5 $x $y $yb 0.2
-    later stack 3 5 $x $yb
+    vwire m5 $riser($side) $yj $yb 0.15
+    later stack 3 5 $riser($side) $yb
 }
 
 # filter inputs over to the right edge
