@@ -33,7 +33,7 @@ build: cells/ctrl.spice benches/prbs7_src.inc build/model/ruspeak_stage.osdi
 # resistor layers that Magic's GDS lacks
 MAGICRC := $(CTRL_PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LEAVES := gain_chain
+LEAVES := gain_chain bias_tree
 
 layout: $(LEAVES:%=build/layout/%.gds)
 
