@@ -70,6 +70,15 @@ proc strip_place {x0 tokens} {
     return $items
 }
 
+# Half lengths of a region's contact and its Metal1 stripe for a diffusion w wide.
+# Magic cannot stack via1 on a diffusion contact, so the contact stops 0.25 um short
+# of each stripe end, where the via to the track sits.
+proc stripe {w} {
+    set ch [expr {$w / 2.0 - 0.14}]
+    set cc [expr {max($ch - 0.2, min($ch, 0.08))}]
+    return [list $cc [expr {max($ch + 0.05, $cc + 0.25)}]]
+}
+
 proc strip_draw {type x0 y0 tokens} {
     set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
     set fet [expr {$type eq "p" ? "pfet" : "nfet"}]
@@ -81,8 +90,11 @@ proc strip_draw {type x0 y0 tokens} {
         if {[lindex $it 0] eq "g"} {set wmax [expr {max($wmax, [lindex $it 4])}]}
     }
 
-    # head contacts level along the strip, clear of the tallest contact stripe
-    set hy [expr {max($wmax / 2.0 + 0.22, 0.49)}]
+    # head contacts level along the strip, clear of the longest contact stripe
+    set hy [expr {$wmax / 2.0 + 0.22}]
+    foreach it $items {
+        if {[lindex $it 0] eq "g"} {set hy [expr {max($hy, [lindex [stripe [lindex $it 4]] 1] + 0.31)}]}
+    }
     set cols {}
     set gates {}
     for {set i 0} {$i < $n} {incr i} {
@@ -123,9 +135,8 @@ proc strip_draw {type x0 y0 tokens} {
                     rect $diff [expr {$xr - 0.27}] [expr {$y0 - $wa / 2.0}] $xr [expr {$y0 + $wa / 2.0}]
                 }
             }
-            set ch [expr {$wb / 2.0 - 0.14}]
-            rect $dc [expr {$xc - 0.08}] [expr {$y0 - $ch}] [expr {$xc + 0.08}] [expr {$y0 + $ch}]
-            set mh [expr {max($ch + 0.05, 0.18)}]
+            lassign [stripe $wb] cc mh
+            rect $dc [expr {$xc - 0.08}] [expr {$y0 - $cc}] [expr {$xc + 0.08}] [expr {$y0 + $cc}]
             lappend cols [list $xc $net $route [expr {$y0 - $mh}] [expr {$y0 + $mh}] $xl $xr]
         }
     }
@@ -851,7 +862,9 @@ foreach x {45.0 100.0 160.0 200.0} {spine vdd $x {A B C D} [list [expr {$y_rail 
 # 29 places from x_res: a dummy, the 27 units of the pattern, a dummy. rb runs from s2
 # at its leftmost unit's top to vss, rv from vr at its leftmost unit's top to vss.
 
-set pitch_res [expr {$W(rb_unit) + 0.48}]
+# The kit's EXTBlock, grown 0.18 um round each body, must keep 0.31 um apart (EXTB.b).
+set gap_res 0.7
+set pitch_res [expr {$W(rb_unit) + $gap_res}]
 set res_places {}
 set rb_x {}
 set rv_x {}
@@ -863,7 +876,7 @@ foreach kind [concat d [resistor_pattern] d] {
     if {$kind eq "v"} {lappend rv_x $x}
     incr k
 }
-set x_res_end [expr {$x_res + 29 * $pitch_res - 0.48}]
+set x_res_end [expr {$x_res + 29 * $pitch_res - $gap_res}]
 
 # the terminals' tracks in N2 run on over the master to them
 set reach_more(N2) [list s2 [lindex $rb_x 0] vr [lindex $rv_x 0]]
@@ -939,15 +952,17 @@ rect nwell [expr {$x0 - 0.4}] [expr {$y_d - 2.31}] [expr {[dict get $S(C) x2] + 
 
 # ---- rails --------------------------------------------------------------------------
 
-rect psd 0 0.05 $width 0.55
-rect psc 0.3 0.2 [expr {$width - 0.3}] 0.4
+# the ties' contacts under the lower half, the vias over the upper half
+rect psd 0 0 $width 0.4
+rect psc 0.3 0.09 [expr {$width - 0.3}] 0.25
 foreach layer {m1 m2 m3} {rect $layer 0 0 $width 0.6}
-rect via1 0.3 0.2 [expr {$width - 0.3}] 0.4
-rect via2 0.3 0.2 [expr {$width - 0.3}] 0.4
+rect via1 0.3 0.35 [expr {$width - 0.3}] 0.55
+rect via2 0.3 0.35 [expr {$width - 0.3}] 0.55
 rect m7 0 $y_rail $width [expr {$y_rail + 3.0}]
 foreach sp $spines {
     lassign $sp net x
     if {$net eq "vdd"} {stack 4 7 $x [expr {$y_rail + 1.5}]}
+    if {$net eq "vss"} {cut via3 $x 0.3}
 }
 
 # ---- pins ---------------------------------------------------------------------------
