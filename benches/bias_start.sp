@@ -50,7 +50,10 @@ xb_g9 b_g9 b_g9 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xb_drv b_drv b_drv 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xb_ofc b_ofc b_ofc 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 
-.option method=gear reltol=1e-4
+* The extracted block lists every finger as a device of its own, many carrying nA, and
+* the default abstol of 1 pA kept ngspice iterating for over 30 minutes at each corner;
+* 100 pA is still 1e-5 of the 2 % window on the supply current.
+.option method=gear reltol=1e-4 abstol=1e-10
 .control
 save i(vsup1) i(vsup2)
 tran 1n 4u
