@@ -287,20 +287,23 @@ proc strip_wire {s tracks buses risers reach} {
 
 # ---- substrate and well ties ---------------------------------------------------------
 
-# a tie stripe from x1 to x2 at y: diffusion, contacts and Metal1
-proc tie {kind x1 x2 y} {
+# A tie stripe from x1 to x2 at y: diffusion, contacts and Metal1, with M2 drops to
+# the rail's M3 track at ty at each of xs. The contacts leave the drops' vias room,
+# as Magic cannot stack via1 on them.
+proc tie {kind x1 x2 y xs ty} {
     set d [expr {$kind eq "n" ? "nsd" : "psd"}]
     set c [expr {$kind eq "n" ? "nsc" : "psc"}]
     rect $d $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect $c [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
-# M2 drops from a tie at yt to the rail's M3 track at ty, one at each x
-proc tie_drops {xs yt ty} {
+    set a [expr {$x1 + 0.2}]
+    foreach x [concat [lsort -real $xs] [expr {$x2 + 0.05}]] {
+        set b [expr {$x - 0.25}]
+        if {$b - $a >= 0.16} {rect $c $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]}
+        set a [expr {max($a, $x + 0.25)}]
+    }
     foreach x $xs {
-        cut via1 $x $yt
-        m2_line $x $yt $ty
+        cut via1 $x $y
+        m2_line $x $y $ty
         cut via2 $x $ty
     }
 }
@@ -509,49 +512,53 @@ proc master_row {kinds} {
     return $tokens
 }
 
-# fingers about alternating source and drain regions: s d s d ... (n fingers)
-proc fingers {gate w l head n src drain} {
-    set tokens [list $src]
+# fingers about alternating regions a b a b ... (n fingers), written as tokens
+proc fingers {gate w l head n a b} {
+    set tokens [list $a]
     for {set k 0} {$k < $n} {incr k} {
-        lappend tokens [list g $gate $w $l $head] [expr {$k % 2 ? $src : $drain}]
+        lappend tokens [list g $gate $w $l $head] [expr {$k % 2 ? $a : $b}]
     }
     return $tokens
 }
 
-# cascodes of the three shares and the master's xm2 (gate gm), one island each
-proc cascodes_gm {} {
+# A share's cascodes with the self-cascoded diode's cascode among them, one island
+# each: the copies' fingers split about it (n1 left, n2 right).
+proc cascode_share {gate diode src n1 n2} {
     global W L
     set w $W(cascode)
     set l $L(cascode)
-    return [concat [fingers gm $w $l t 2 {s d2 t} {s pm t}] {x} \
-        [fingers gm $w $l t 2 {s am t} {s gm t=t}] {x} \
-        [fingers gm $w $l t 10 {s sm t} {s pb t}]]
+    set right [fingers $gate $w $l t $n2 {s pb t} [list s $src t]]
+    if {$n2 % 2 == 0} {set right [fingers $gate $w $l t $n2 [list s $src t] {s pb t}]}
+    return [concat [fingers $gate $w $l t $n1 [list s $src t] {s pb t}] {x} \
+        [fingers $gate $w $l t 2 [list s $diode t] [list s $gate t=t]] {x} $right]
 }
 
+# xm2's cascode, then the gm share's (gate gm)
+proc cascodes_gm {} {
+    global W L
+    return [concat [fingers gm $W(cascode) $L(cascode) t 2 {s d2 t} {s pm t}] {x} \
+        [cascode_share gm am sm 5 5]]
+}
+
+# the gv share's cascodes, then xv1 and xv2
 proc cascodes_gv {} {
     global W L
-    set w $W(cascode)
-    set l $L(cascode)
-    return [concat [fingers gv $w $l t 2 {s av t} {s gv t=t}] {x} \
-        [fingers gv $w $l t 5 {s sv t} {s pb t}] {x} \
+    return [concat [cascode_share gv av sv 2 3] {x} \
         [list {s va t} [list g vr $W(vgsr_nmos) $L(vgsr_nmos) t] {s vss t}] {x} \
         [list {s pv t} [list g va $W(vgsr_nmos) $L(vgsr_nmos) t] {s vr t}]]
 }
 
-# The iref copy: xmca and xmcb cascodes, then xma and xmb about their shared source
-# with a dummy at each end.
+# The gi share's cascodes, then the iref copy: xmca and xmcb cascodes, xma and xmb
+# about their shared source with a dummy at each end.
 proc cascodes_gi {} {
     global W L
-    set w $W(cascode)
-    set l $L(cascode)
     set wc $W(iref_cascode)
     set lc $L(iref_cascode)
     set wa $W(iref_copy)
     set la $L(iref_copy)
     set copy [dummy_tokens m $wa $la 1]
     lappend copy [list g iref $wa $la t] {s vss t} [list g iref $wa $la t]
-    return [concat [fingers gi $w $l t 2 {s ai t} {s gi t=t}] {x} \
-        [fingers gi $w $l t 5 {s si t} {s pb t}] {x} \
+    return [concat [cascode_share gi ai si 2 3] {x} \
         [fingers cg $wc $lc B 4 {s mb t} {s pi t}] {x} \
         [fingers iref $wc $lc t 4 {s m t} {s iref t=t}] {x} \
         $copy [dummy_tokens mb $wa $la -1]]
@@ -937,12 +944,11 @@ proc tie_row {name kind rail gap} {
     set s $S($name)
     set ty [dict get $s tracks $rail]
     set y [expr {$ty + $gap}]
-    tie $kind [dict get $s x1] [dict get $s x2] $y
     set xs {}
     foreach c [dict get $s cols] {
         if {[lindex $c 1] eq $rail && [string index [lindex $c 2] 0] eq "t"} {lappend xs [lindex $c 0]}
     }
-    tie_drops $xs $y $ty
+    tie $kind [dict get $s x1] [dict get $s x2] $y $xs $ty
 }
 foreach name {A B C D} {tie_row $name n vdd 0.8}
 foreach name {N1 N2 N3 S} {tie_row $name p vss 0.8}
