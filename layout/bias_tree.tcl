@@ -32,7 +32,7 @@ foreach {group w l} $sizes {
 
 source layout/draw.tcl
 
-# ---- strips ------------------------------------------------------------------------
+# ---- strips ------------------------------------------------------------------
 # A strip is one row of fingers drawn from its layers, given as tokens from the left:
 #   {s NET ROUTE}        source or drain region with a contact stripe
 #   {g NET W L HEAD}     gate finger; HEAD t or b joins an M1 bus of its net along the
@@ -285,7 +285,7 @@ proc strip_wire {s tracks buses risers reach} {
     return $s
 }
 
-# ---- substrate and well ties ---------------------------------------------------------
+# ---- substrate and well ties -------------------------------------------------
 
 # A tie stripe from x1 to x2 at y: diffusion, contacts and Metal1, with M2 drops to
 # the rail's M3 track at ty at each of xs. The contacts leave the drops' vias room,
@@ -308,7 +308,7 @@ proc tie {kind x1 x2 y xs ty} {
     }
 }
 
-# ---- mirror rows -------------------------------------------------------------------
+# ---- mirror rows -------------------------------------------------------------
 # A leg is a mirror unit in series with its switch; two legs of one output face each
 # other across their shared output contact, and pairs share the vdd contact between
 # them. Each output is split into two halves of ten legs placed mirror-wise about the
@@ -408,7 +408,7 @@ proc legs_row_pi {outs fingers} {
     return [concat $tokens [lrange [dummy_tokens vdd $W(mirror_unit) $L(mirror_unit) -1] 1 end]]
 }
 
-# ---- other PMOS ------------------------------------------------------------------------
+# ---- other PMOS --------------------------------------------------------------
 
 # xm3 (diode pm), xm4 and xm5's five units, xm3 in the middle of the seven
 proc master_pmos_tokens {} {
@@ -449,12 +449,13 @@ proc pmos_logic_tokens {} {
         {s cg t} $g(enb) {s iref t}]
 }
 
-# ---- floor plan --------------------------------------------------------------------
+# ---- floor plan --------------------------------------------------------------
 # From the top: the vdd rail, the mirror rows A to D in one n-well (A also holds the
 # master's PMOS, C the Vgs/R branch's and D the pull-ups and inverters), the NMOS rows
 # beside the resistor strings, the share copies and the NMOS logic, the vss rail. Every
 # net between strips runs on an M3 track inside its strip and a Metal4 spine across.
 
+# strips start 4 um in; the outputs' jogs to their pins run over the rows' left ends
 set x0 4.0
 
 # tracks of a row, from its lowest slot upwards (pitch 0.6); a slot may hold several
@@ -480,7 +481,7 @@ proc levels {s names} {
     return $t
 }
 
-# ---- NMOS --------------------------------------------------------------------------
+# ---- NMOS --------------------------------------------------------------------
 
 # One unit of the master, six fingers about its drains, a dummy at each end tied to
 # its source: xm2 (drain d2, source s2) or xm1 (diode n1, source vss).
@@ -612,7 +613,7 @@ proc nmos_logic {} {
         {s y t} $g(enb) {s vss t}]
 }
 
-# ---- resistor strings ---------------------------------------------------------------
+# ---- resistor pattern --------------------------------------------------------
 # rb's 12 and rv's 15 units side by side, b at every second place from the third so
 # the pattern is its own mirror image: v v b v b ... b v v, with a dummy at each end.
 proc resistor_pattern {} {
@@ -623,7 +624,7 @@ proc resistor_pattern {} {
     return $p
 }
 
-# ---- spines ------------------------------------------------------------------------
+# ---- spines ------------------------------------------------------------------
 # A spine is a Metal4 line along y at x, joined to its net's track (via3) or bus (via2
 # and via3) in every strip it lists, and to any further points given.
 set spines {}
@@ -707,7 +708,7 @@ proc gate_mid {s net} {
     return [gate_x $s $net [expr {$n / 2}]]
 }
 
-# ---- resistor strings ---------------------------------------------------------------
+# ---- resistor units ----------------------------------------------------------
 
 # One unit at x, centred on yc; returns its head level (the M1 and M2 pads' centre).
 proc res_unit {name x yc l} {
@@ -728,13 +729,14 @@ proc res_string {xs yc level} {
     return $side
 }
 
-# ---- drawing ---------------------------------------------------------------------
+# ---- drawing -----------------------------------------------------------------
 
 layout_begin bias_tree
 load bias_tree -silent
 edit
 
-# levels along y, from the vss rail up (strip axes)
+# Strip axes from the vss rail up. Each strip's buses and heads clear the tie above
+# the strip below; row D also clears the resistor heads.
 set y_s  4.8
 set y_n3 18.0
 set y_n2 30.4
@@ -750,8 +752,9 @@ set y_rail [expr {$y_a + 4.2}]
 set x_master 37.0
 set x_res 99.5
 
-# ---- tokens -----------------------------------------------------------------------
+# ---- tokens ------------------------------------------------------------------
 
+# tokens and a gap, so that the next part starts at x
 proc pad_to {tokens x0 x} {
     set it [strip_place $x0 $tokens]
     return [concat $tokens [list [list x [expr {$x - [lindex $it end 2]}]]]]
@@ -770,7 +773,7 @@ foreach {name type y} [list A p $y_a B p $y_b C p $y_c D p $y_d N1 n $y_n1 N2 n 
     set S($name) [strip_draw $type $x0 $y $tok($name)]
 }
 
-# ---- tracks and buses ---------------------------------------------------------------
+# ---- tracks and buses --------------------------------------------------------
 
 set tracks(A) [slots $y_a -1.5 {{d_g2 pm} {d_g1 gm} {d_in n1} ib_g2 ib_g1 ib_in pb vdd}]
 set tracks(B) [slots $y_b -1.5 {d_g6 ib_g6 d_g5 ib_g5 d_g4 ib_g4 d_g3 ib_g3 pb vdd}]
@@ -803,7 +806,7 @@ lappend risers(N3) iref [gate_x $S(N3) iref 4]
 set risers(S) [list gm [gate_x $S(S) gm 0] gv [gate_x $S(S) gv 0] gi [gate_x $S(S) gi 0] \
     x [gate_x $S(S) x] y [gate_x $S(S) y]]
 
-# ---- pins along the left edge ---------------------------------------------------------
+# ---- pin places --------------------------------------------------------------
 # Outputs from the top, each at its track's height unless that is under 2 um below the
 # one before; the inputs follow under the lowest output track.
 
@@ -821,7 +824,7 @@ foreach net {iref en th0 th1 th2} {
     lappend in_y $net [expr {$low - 2.0 * (1 + [llength $in_y] / 2)}]
 }
 
-# ---- spines ---------------------------------------------------------------------------
+# ---- spine places ------------------------------------------------------------
 # The hub left of the master carries the controls, the rails and the master's and the
 # Vgs/R branch's nodes; the shares' nets drop at their groups.
 
@@ -865,7 +868,7 @@ spine s2 67.2 {N1 N2 N3}
 foreach x {36.6 96.9} {spine vss $x {N1 N2 N3 S} {0.3}}
 foreach x {45.0 100.0 160.0 200.0} {spine vdd $x {A B C D} [list [expr {$y_rail + 1.5}]]}
 
-# ---- resistor places -------------------------------------------------------------------
+# ---- resistor places ---------------------------------------------------------
 # 29 places from x_res: a dummy, the 27 units of the pattern, a dummy. rb runs from s2
 # at its leftmost unit's top to vss, rv from vr at its leftmost unit's top to vss.
 
@@ -888,7 +891,7 @@ set x_res_end [expr {$x_res + 29 * $pitch_res - $gap_res}]
 # the terminals' tracks in N2 run on over the master to them
 set reach_more(N2) [list s2 [lindex $rb_x 0] vr [lindex $rv_x 0]]
 
-# ---- metal of the strips ----------------------------------------------------------------
+# ---- metal of the strips -----------------------------------------------------
 
 foreach name {A B C D N1 N2 N3 S} {
     if {![info exists risers($name)]} {set risers($name) {}}
@@ -896,7 +899,7 @@ foreach name {A B C D N1 N2 N3 S} {
 }
 draw_spines
 
-# ---- resistor strings ------------------------------------------------------------------
+# ---- resistor strings --------------------------------------------------------
 # The dummies and both vss ends sit on Metal3 lines along the heads above and below.
 
 set nb 0
@@ -935,7 +938,7 @@ foreach x [list [expr {$x_res + $W(rb_unit) / 2.0}] [expr {$x_res_end - $W(rb_un
     vwire m4 $x 0.15 [expr {$y_rc + $level_b + 0.15}] 0.15
 }
 
-# ---- ties --------------------------------------------------------------------------
+# ---- ties --------------------------------------------------------------------
 # An n-tap above every PMOS row and a substrate tie above every NMOS row, each dropped
 # on M2 to the row's own rail track at its rail's contacts.
 
@@ -956,9 +959,9 @@ foreach name {N1 N2 N3 S} {tie_row $name p vss 0.8}
 set width [expr {[dict get $S(C) x2] + 0.9}]
 rect nwell [expr {$x0 - 0.4}] [expr {$y_d - 2.31}] [expr {[dict get $S(C) x2] + 0.31}] [expr {[dict get $S(A) tracks vdd] + 1.34}]
 
-# ---- rails --------------------------------------------------------------------------
+# ---- rails -------------------------------------------------------------------
 
-# the ties' contacts under the lower half, the vias over the upper half
+# tie contacts along the lower half, vias along the upper half
 rect psd 0 0 $width 0.4
 rect psc 0.3 0.09 [expr {$width - 0.3}] 0.25
 foreach layer {m1 m2 m3} {rect $layer 0 0 $width 0.6}
@@ -971,7 +974,7 @@ foreach sp $spines {
     if {$net eq "vss"} {cut via3 $x 0.3}
 }
 
-# ---- pins ---------------------------------------------------------------------------
+# ---- pins --------------------------------------------------------------------
 
 set index 0
 foreach {net y} $in_y {
