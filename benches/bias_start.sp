@@ -21,6 +21,7 @@ vlow low 0 0
 * ---- copy 1: supply ramp ---------------------------------------------------------
 xdut1 iref1 en1 hi1 hi1 low
 + a_in a_g1 a_g2 a_g3 a_g4 a_g5 a_g6 a_g7 a_g8 a_g9 a_drv a_ofc vdd1 0 bias_tree
+* loads: each consumer's reference diode, as xmd in term_in
 xa_in a_in a_in 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xa_g1 a_g1 a_g1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xa_g2 a_g2 a_g2 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
@@ -37,6 +38,7 @@ xa_ofc a_ofc a_ofc 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 * ---- copy 2: en rising -----------------------------------------------------------
 xdut2 iref2 en2 hi2 hi2 low
 + b_in b_g1 b_g2 b_g3 b_g4 b_g5 b_g6 b_g7 b_g8 b_g9 b_drv b_ofc vdd2 0 bias_tree
+* loads
 xb_in b_in b_in 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xb_g1 b_g1 b_g1 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 xb_g2 b_g2 b_g2 0 0 sg13_lv_nmos w=10u l=0.3u ng=1

@@ -961,9 +961,10 @@ rect nwell [expr {$x0 - 0.4}] [expr {$y_d - 2.31}] [expr {[dict get $S(C) x2] + 
 
 # ---- rails -------------------------------------------------------------------
 
-# tie contacts along the lower half, vias along the upper half
-rect psd 0 0 $width 0.4
-rect psc 0.3 0.09 [expr {$width - 0.3}] 0.25
+# tie contacts along the lower half, vias along the upper half; the tie keeps its
+# pSD, which the GDS grows by 0.03 um, inside the cell
+rect psd 0.1 0.05 [expr {$width - 0.1}] 0.4
+rect psc 0.4 0.12 [expr {$width - 0.4}] 0.28
 foreach layer {m1 m2 m3} {rect $layer 0 0 $width 0.6}
 rect via1 0.3 0.35 [expr {$width - 0.3}] 0.55
 rect via2 0.3 0.35 [expr {$width - 0.3}] 0.55
