@@ -70,13 +70,11 @@ proc strip_place {x0 tokens} {
     return $items
 }
 
-# Half lengths of a region's contact and its Metal1 stripe for a diffusion w wide.
-# Magic cannot stack via1 on a diffusion contact, so the contact stops 0.25 um short
-# of each stripe end, where the via to the track sits.
+# half lengths of a region's contact and of its Metal1 stripe, at least 0.36 um long
+# (M1.d), for a diffusion w wide
 proc stripe {w} {
     set ch [expr {$w / 2.0 - 0.14}]
-    set cc [expr {max($ch - 0.2, min($ch, 0.08))}]
-    return [list $cc [expr {max($ch + 0.05, $cc + 0.25)}]]
+    return [list $ch [expr {max($ch + 0.05, 0.18)}]]
 }
 
 proc strip_draw {type x0 y0 tokens} {
@@ -287,20 +285,14 @@ proc strip_wire {s tracks buses risers reach} {
 
 # ---- substrate and well ties -------------------------------------------------
 
-# A tie stripe from x1 to x2 at y: diffusion, contacts and Metal1, with M2 drops to
-# the rail's M3 track at ty at each of xs. The contacts leave the drops' vias room,
-# as Magic cannot stack via1 on them.
+# a tie stripe from x1 to x2 at y (diffusion, contacts, Metal1), with M2 drops to the
+# rail's M3 track at ty at each of xs
 proc tie {kind x1 x2 y xs ty} {
     set d [expr {$kind eq "n" ? "nsd" : "psd"}]
     set c [expr {$kind eq "n" ? "nsc" : "psc"}]
     rect $d $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $c [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    set a [expr {$x1 + 0.2}]
-    foreach x [concat [lsort -real $xs] [expr {$x2 + 0.05}]] {
-        set b [expr {$x - 0.25}]
-        if {$b - $a >= 0.16} {rect $c $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]}
-        set a [expr {max($a, $x + 0.25)}]
-    }
     foreach x $xs {
         cut via1 $x $y
         m2_line $x $y $ty
@@ -961,8 +953,7 @@ rect nwell [expr {$x0 - 0.4}] [expr {$y_d - 2.31}] [expr {[dict get $S(C) x2] + 
 
 # ---- rails -------------------------------------------------------------------
 
-# tie contacts along the lower half, vias along the upper half; the tie keeps its
-# pSD, which the GDS grows by 0.03 um, inside the cell
+# The tie keeps its pSD, which the GDS grows by 0.03 um, inside the cell.
 rect psd 0.1 0.05 [expr {$width - 0.1}] 0.4
 rect psc 0.4 0.12 [expr {$width - 0.4}] 0.28
 foreach layer {m1 m2 m3} {rect $layer 0 0 $width 0.6}
