@@ -54,8 +54,9 @@ xb_ofc b_ofc b_ofc 0 0 sg13_lv_nmos w=10u l=0.3u ng=1
 
 * The extracted block lists every finger as a device of its own, many carrying nA, and
 * the default abstol of 1 pA kept ngspice iterating for over 30 minutes at each corner;
-* 100 pA is still 1e-5 of the 2 % window on the supply current.
-.option method=gear reltol=1e-4 abstol=1e-10
+* 100 pA is still 1e-5 of the 2 % window on the supply current. KLU and reltol 5e-4, as in
+* the product's start-up bench, take a sixth off the run and move the settling time by under 2 ns.
+.option method=gear reltol=5e-4 abstol=1e-10 klu rshunt=1e10
 .control
 save i(vsup1) i(vsup2)
 tran 1n 4u

@@ -24,7 +24,11 @@ rsn sn inn 50
 * every coil scaled to near zero, so each stage's own -3 dB point gives its whole node C
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak lscale=1e-6
 
-.option klu
+* The extracted macro holds metal islands joined to the circuit by capacitance alone: rshunt
+* gives each a 10 Gohm path (KLU takes 1 Tohm beside the mirrors' off nodes for a singular
+* matrix). Gmin stepping fails at the cold corners after 20 s, so the operating point goes to
+* source stepping at once; KLU halves the run against Sparse.
+.option klu rshunt=1e10 gminsteps=0
 .control
 * load resistance of each stage at this corner: its drop over the current in its coil
 op

@@ -29,7 +29,11 @@ vmxn son2 jn 0
 vmyn jn sin2 0
 iinjp 0 jp dc 0 ac 0.5 0
 iinjn 0 jn dc 0 ac 0.5 180
-.option klu
+* The extracted macro holds metal islands joined to the circuit by capacitance alone: rshunt
+* gives each a 10 Gohm path (KLU takes 1 Tohm beside the mirrors' off nodes for a singular
+* matrix). Gmin stepping fails at the cold corners after 20 s, so the operating point goes to
+* source stepping at once; KLU halves the run against Sparse.
+.option klu rshunt=1e10 gminsteps=0
 .control
 save v(sop) v(son) v(sip) v(sin) i(vmxp) i(vmyp) i(vmxn) i(vmyn)
 ac dec 20 1 1e10

@@ -14,7 +14,11 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-.option klu
+* The extracted macro holds metal islands joined to the circuit by capacitance alone: rshunt
+* gives each a 10 Gohm path (KLU takes 1 Tohm beside the mirrors' off nodes for a singular
+* matrix). Gmin stepping fails at the cold corners after 20 s, so the operating point goes to
+* source stepping at once; KLU halves the run against Sparse.
+.option klu rshunt=1e10 gminsteps=0
 .control
 save v(outp) v(outn) v(inp) v(inn)
 op

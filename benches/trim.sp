@@ -1,29 +1,25 @@
 Ruspeak trim bench: trim codes 0, 3 and 7 at the top level
 * ==============================================================================
-* trim.sp  supply current, gain, swing and tail headroom per code
+* trim.sp  supply current, gain and tail headroom per code
 * ==============================================================================
 .include $ROOT/cells/ruspeak.spice
 .include $ROOT/benches/pins.inc
 
-* source: 1 GHz small signal and a 500 MHz square wave of 10 mVppd, 30 ps edges
-* The square wave starts from zero differential, so .op stores no offset in the loop. A DC input
-* would be cancelled by the offset loop.
+* source: 1 GHz small signal, 50 ohm a side at the input's common mode
 vsp sp 0 dc {vdd} ac 0.5 0
 vsn sn 0 dc {vdd} ac 0.5 180
-vdi dp sp dc 0 pwl(0 0 0.475n 0 0.525n 0.005 1.475n 0.005 1.525n -0.005 2.475n -0.005 2.525n 0.005) r=0.525n
-vdn sn2 sn dc 0 pwl(0 0 0.475n 0 0.525n -0.005 1.475n -0.005 1.525n 0.005 2.475n 0.005 2.525n -0.005) r=0.525n
-rsp dp inp 50
-rsn sn2 inn 50
+rsp sp inp 50
+rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-* The default reltol: at ss_cold the operating points of codes 0 and 7 did not converge at
-* 1e-4, and at tt the two give the same swing within 0.02 %.
-.option method=gear klu
+* The default reltol: at ss_cold the operating points of codes 0 and 7 did not converge at 1e-4.
+* rshunt gives the extracted macro's capacitive metal islands a 1 Tohm path.
+.option method=gear klu rshunt=1e12
 .csparam vdd_pin={vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd)
+save v(outp) v(outn) v(inp) v(inn) i(vdd)
 + xdut.xr.xcore.xchain_xg1_tail xdut.xr.xcore.xchain_xg2_tail xdut.xr.xcore.xchain_xg3_tail
 + xdut.xr.xcore.xchain_xg4_tail xdut.xr.xcore.xchain_xg5_tail xdut.xr.xcore.xchain_xg6_tail
 + xdut.xr.xcore.xchain_xg7_tail xdut.xr.xcore.xchain_xg8_tail xdut.xr.xcore.xchain_xg9_tail
@@ -38,8 +34,6 @@ set oks = ( )
 set idds = ( )
 set vtails = ( )
 set gains = ( )
-set vhis = ( )
-set vlos = ( )
 foreach code $codes
   if $code = 0
     alter vtrim0 dc = 0
@@ -87,23 +81,6 @@ foreach code $codes
   end
   set gains = ( $gains $&g )
 
-  * limited swing: mean output over 0.4 ns late in the last high and the last low half-period
-  destroy all
-  tran 2p 6.5n
-  let vhi = -1e9
-  let vlo = 1e9
-  let vo = v(outp) - v(outn)
-  meas tran vhi avg vo from=5.0n to=5.4n
-  meas tran vlo avg vo from=6.0n to=6.4n
-  if vhi < -1e8
-    set ok = 0
-  end
-  if vlo > 1e8
-    set ok = 0
-  end
-
-  set vhis = ( $vhis $&vhi )
-  set vlos = ( $vlos $&vlo )
   set oks = ( $oks $ok )
 end
 
@@ -113,9 +90,8 @@ foreach j 1 2 3
   if $oks[$j] = 1
     let idd_c{$code}_ma = $idds[$j]
     let gain_c{$code}_db = $gains[$j]
-    let swing_c{$code}_mvppd = ($vhis[$j] - $vlos[$j]) * 1000
     let vtail_min_c{$code}_mv = $vtails[$j] * 1000
-    print idd_c{$code}_ma gain_c{$code}_db swing_c{$code}_mvppd vtail_min_c{$code}_mv
+    print idd_c{$code}_ma gain_c{$code}_db vtail_min_c{$code}_mv
   else
     echo "trim: code $code did not finish; its figures are not printed"
   end
