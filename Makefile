@@ -40,7 +40,7 @@ LEAVES := gain_chain term_in out_driver offset_loop bias_tree
 
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/ruspeak_core.gds
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	klayout -b -r layout/resistor_layers.py -rd gds=$@

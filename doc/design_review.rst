@@ -8,10 +8,12 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R12), again on the first circuit's
 figures (R13 to R23 and the second review's case 1), and the amendment that brought in the
 active-feedback cell, nine cells and the replica-held tails was reviewed before it was built
-(A1.1 to A1.7, from scratch benches of the reviewer's own on the kit). Runs are
+(A1.1 to A1.7, from scratch benches of the reviewer's own on the kit). The plan for the drawn
+macro, loss of signal and the large-signal figures was reviewed before any of it was built (B1 to
+B5). Runs are
 ``signoff sim signoff/ruspeak.toml BENCH --corner C`` or the whole ``signoff run`` of
-``signoff/ruspeak.toml`` and ``signoff/gain_chain.toml``; "extracted" marks a run on the drawn
-core.
+``signoff/ruspeak.toml`` and the leaf configurations; "extracted" marks a run on the drawn
+core, "macro" a run with every block drawn and extracted.
 
 1. Findings
 -----------
@@ -82,8 +84,9 @@ The table lists every finding with its failing case, severity, what was done and
    * - R11
      - Trim codes 0 and 7 never run.
      - Minor
-     - The trim bench runs codes 0, 3 and 7.
-     - ``trim`` at tt, ss_hot_lowr and ss_cold.
+     - The trim bench runs codes 0, 3 and 7 and prints each code's supply current, gain and
+       lowest tail.
+     - ``trim`` at tt (CI, macro); at ss_hot_lowr and ss_cold by ``signoff sim``.
    * - R12
      - The driver's on-device nears triode at ss_cold.
      - Erodes swing
@@ -197,6 +200,41 @@ The table lists every finding with its failing case, severity, what was done and
      - term_in's load 142 ohm; the caps' comment corrected (0.58 fF/um, about 1.2 Cgd); loop pair
        resized (R22).
      - ``coils`` (r0_ohm), ``loop``.
+
+   * - B1
+     - The drawn macro leaves no place to open the offset loop: the loop bench and the model's
+       stage runs would lose their break.
+     - Blocks loop row, model
+     - ruspeak_core brings out the break as four pins: sop and son (the far ends of the 20 kohm
+       head pieces, which stand at the driver's input) and sip and sin (the starts of the long
+       bodies); ruspeak joins them.
+     - ``loop`` at every corner, macro: T0 21.8 dB and 94.3 deg at tt, 27.5 dB and 91.7 deg at
+       ss_cold; ``model`` at every corner; fault coils_max_bandwidth caught.
+   * - B2
+     - At the loss-of-signal assert level the rectified step is smaller than the two rectifiers'
+       mismatch.
+     - Blocks loss of signal
+     - Open: loss of signal is not built yet (signoff/pending).
+     - None yet.
+   * - B3
+     - With the driver's tail off, 15 to 45 mVppd still reach the output.
+     - Blocks squelch
+     - Open: squelch is not built yet (signoff/pending).
+     - None yet.
+   * - B4
+     - CI does not stay within 30 minutes once the whole macro is extracted.
+     - Blocks CI
+     - Measured first: prbs 283 s and start-up 313 s at tt on the extracted macro (nine times its
+       schematic). Then KLU, rshunt for the operating points, a 5 ps step limit on prbs, reltol
+       5e-4 on start-up, the leaf configurations beside ruspeak.toml, and the chain's .noise, the
+       noisy PRBS15 record and the trim transient out of CI (``make eyes``).
+     - README, section 5 (budget bench by bench); the clean-clone CI log, which gives each
+       configuration's minutes.
+   * - B5
+     - The loss-of-signal benches would run for hours on the macro.
+     - Blocks CI
+     - Open: loss of signal is not built yet (signoff/pending).
+     - None yet.
 
 2. Later work
 -------------

@@ -128,11 +128,6 @@ foreach leaf $leaves {
     select clear
 }
 
-# Wires are painted first and every via after them, because Metal5 painted over a via4
-# in Magic erases the cut.
-set cuts {}
-proc later {args} {global cuts; lappend cuts $args}
-
 # ---- signal path -----------------------------------------------------------------
 
 # inputs from the left edge
@@ -171,16 +166,16 @@ foreach side {p n} sign {1 -1} {
     foreach y [list $near $far($side)] {
         rect m1 [expr {$tap_x($side) - 0.23}] [expr {$y - 0.145}] [expr {$tap_x($side) + 0.23}] [expr {$y + 0.145}]
     }
-    later via via2 $tap_x($side) $near
+    via via2 $tap_x($side) $near
     vwire m3 $tap_x($side) $yb $near 0.2
 }
 set far_x(p) [expr {$tap_x(n) + 1.4}]
 set far_x(n) [expr {$far_x(p) + 1.0}]
 foreach side {p n} {
     hwire m2 [expr {$tap_x($side) - 0.2}] [expr {$far_x($side) + 0.2}] $far($side) 0.2
-    later stack 2 5 $far_x($side) $far($side)
+    stack 2 5 $far_x($side) $far($side)
     vwire m5 $far_x($side) $track_y(so$side) $far($side) 0.2
-    later via via4 $far_x($side) $track_y(so$side)
+    via via4 $far_x($side) $track_y(so$side)
     hwire m4 [expr {$far_x($side) - 0.2}] $macro_right $track_y(so$side) 0.2
 }
 
@@ -192,18 +187,18 @@ foreach side {p n} {
 foreach side {p n} {
     lassign [at offset_loop inj$side] x y
     set yj [expr {$y + 0.6}]
-    later stack 3 5 $x $y
+    stack 3 5 $x $y
     vwire m5 $x $y $yj 0.15
     hwire m5 [expr {min($x, $riser($side)) - 0.15}] [expr {max($x, $riser($side)) + 0.15}] $yj 0.15
     set yb [yat term_in out$side]
     vwire m5 $riser($side) $yj $yb 0.15
-    later stack 3 5 $riser($side) $yb
+    stack 3 5 $riser($side) $yb
 }
 
 # filter inputs over to the right edge
 foreach side {p n} {
     lassign [at offset_loop si$side] x y
-    later via via3 $x $y
+    via via3 $x $y
     vwire m4 $x $y $track_y(si$side) 0.2
     hwire m4 [expr {$x - 0.2}] $macro_right $track_y(si$side) 0.2
 }
@@ -221,15 +216,15 @@ foreach name $bias_lines {
     incr k
     lassign [at bias_tree $name] xb yb
     hwire m4 [expr {$xc - 0.2}] $xb $yb 0.2
-    later via via4 $xc $yb
+    via via4 $xc $yb
     lassign [dict get $consumers $name] leaf port
     lassign [at $leaf $port] xs ys
     set yt [expr {$name eq "ib_ofc" ? $ys : $track_y($name)}]
     vwire m5 $xc $yb $yt 0.2
-    later via via4 $xc $yt
+    via via4 $xc $yt
     hwire m4 [expr {$xc - 0.2}] [expr {$xs + 0.2}] $yt 0.2
     if {$name ne "ib_ofc"} {
-        later via via4 $xs $yt
+        via via4 $xs $yt
         vwire m5 $xs $yt $ys 0.25
     }
 }
@@ -262,13 +257,9 @@ hwire m3 $strap_x1 [expr {[lindex $origin(offset_loop) 0] + 1.0}] $ylr 0.3
 hwire m3 $strap_x1 [expr {$bias_x + 1.0}] $ybr 0.3
 set xs [expr {($strap_x1 + $strap_x2) / 2.0}]
 foreach y [list [expr {($bus_y1 + $bus_y2) / 2.0}] $ylr $ybr] {
-    later stack 3 6 $xs $y 1.0 0.4
+    stack 3 6 $xs $y 1.0 0.4
 }
 rect m6 $strap_x1 [expr {$ybr - 1.0}] $strap_x2 [expr {($bus_y1 + $bus_y2) / 2.0 + 1.0}]
-
-# ---- vias --------------------------------------------------------------------------------
-
-foreach cut $cuts {{*}$cut}
 
 # ---- ports, in the order of the .subckt line ------------------------------------------------
 

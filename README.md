@@ -7,24 +7,25 @@ side, and keeps its group delay flat so that the eye stays open. Its technique i
 m = (R + Rcoil)^2 C / L = 3.1, the maximally flat group-delay value, on the whole capacitance of
 every peaked node.
 
-The chain is term_in, nine active-feedback gain cells and a back-terminated driver. Every row of
-the specification is met at the five corners, the transistor rows with the gain cells drawn and
-extracted and the model's agreement within 1.9 %. Two own bandwidth targets above the 5 GHz row
-stay unmet after three recorded attempts each (section 4, signoff/pending). The datasheet is
-doc/datasheet.md; the Verilog-A model is model/.
+Every analog block is drawn and placed in one macro, ruspeak_core, and every row of the
+specification is met at the five corners on the extracted macro. Two own bandwidth targets above
+the 5 GHz row stay unmet after three recorded attempts each (section 4, signoff/pending). The
+datasheet is doc/datasheet.md; the Verilog-A model is model/.
 
 ## 1. Block diagram
 ```
-                vdd (1.14-1.26 V)            coils: 2 per peaked node, lumped, Q = 8 at 5 GHz, outside the core
- 50 ohm +-----------+  +---------------- gain_chain (drawn, extracted) ----------------+  +------------+
- src -->| term_in   |->| gain_cell 1 -> 2 -> ... -> 9, active feedback, neutralised      |->| out_driver |--> 100 ohm diff
- PRBS   | 2x50 ohm  |  | 1.6, 1.6, 1.6, 1.6, 2.1, 2.8, 3.7, 5.0, 6.5 mA, each m = 3.1      |  | 50 ohm b-t |    + 100 fF/side
-        | to vdd    |  +--------------------------------------------------------+-------+  | 9 mA       |
-        | 3 mA      |<--- injection: feedback pair drains ---------------------+  |           +------------+
-        +-----------+                                                          |  | sense
-                                      offset_loop: 2 x 2 Mohm rhigh, 10 pF floating cap_cmim, 0.4 mA pair
- iref --> bias_tree: weak-inversion master + Vgs/R branch + iref share -> term_in, gain cells;  iref -> driver, loop
- pd, trim[2:0] --> ctrl (rtl/ruspeak_ctrl.sv on the kit's cells) --> en, th[2:0] --> bias_tree
+                  vdd (1.14-1.26 V)          coils: 2 per peaked node, lumped, Q = 8 at 5 GHz, outside the macro
+ +------------------------------------- ruspeak_core (drawn, extracted) -----------------------------------+
+ |          +-----------+   +-------------------- gain_chain --------------------+  sense  +------------+  |
+ | inp/inn->| term_in   |-->| gain_cell 1 -> 2 -> ... -> 9, active feedback,     |--taps-->| out_driver |--+--> outp/outn
+ |          | 2x50 ohm  |   | neutralised, 1.6 to 6.5 mA, each node m = 3.1      |  20 k   | 9 mA, 50   |  |    100 ohm diff
+ |          | 3 mA      |   +----------------------------------------------------+  | |    | ohm b-t    |  |    + 100 fF/side
+ |          +-----------+                                                            | |    +------------+  |
+ |               ^ injection        offset_loop: 2 x 2.36 Mohm rhigh, 2 x 5 pF      sop son  (pins; ruspeak
+ |               +------------ cap_cmim halves, 12 um feedback pair <------------- sip sin   joins them)  |
+ |   iref, en, th[2:0] --> bias_tree: weak-inversion master + Vgs/R + iref share, trim --> 12 bias lines   |
+ +---------------------------------------------------------------------------------------------------------+
+   pd, trim[2:0] --> ctrl (rtl/ruspeak_ctrl.sv on the kit's cells) --> en, th[2:0]
 ```
 
 The blocks are listed below, one file each under cells/; ports are in .subckt order.
@@ -33,14 +34,15 @@ The blocks are listed below, one file each under cells/; ports are in .subckt or
 |---|---|---|
 | term_in | inp inn outp outn lp ln ib vdd vss | 50 ohm rppd from each pin to vdd, 100 um pair at 3 mA, 142 ohm peaked load |
 | gain_cell | inp inn outp outn lp ln ib vdd vss | NMOS CML pair, rppd loads, feedback pair (7 %) to the in-phase input node, neutralising cap_cmim, tail mirror whose reference is held at the tail's depth by a replica pair; sized by parameter |
-| gain_chain | inp inn outp outn l1p l1n ... l9p l9n ib1 ... ib9 vdd vss | the nine tapered gain cells, the drawn core |
+| gain_chain | inp inn outp outn l1p l1n ... l9p l9n ib1 ... ib9 vdd vss | the nine tapered gain cells |
 | out_driver | inp inn outp outn ib vdd vss | 80 um pair, 9 mA from iref, replica-held tail, 50 ohm back-termination |
-| offset_loop | senp senn injp injn ib vdd vss | rhigh and floating cap_cmim low-pass, 12 um feedback pair at term_in's outputs |
+| offset_loop | sip sin injp injn ib vss | two 728 um rhigh bodies and a floating cap_cmim in two anti-parallel halves, 12 um feedback pair at term_in's outputs |
 | bias_tree | iref en th0 th1 th2 ib_in ib_g1 ... ib_g9 ib_drv ib_ofc vdd vss | weak-inversion beta multiplier and Vgs/R branch blended with an iref share, iref copy, trim, power-down, a start-up for each self-biased branch |
-| trim_leg | out rail sw vdd | one switched PMOS mirror unit of the trim |
+| trim_leg | out rail sw vdd | one switched PMOS mirror unit of the trim, included by bias_tree |
+| ruspeak_core | inp inn outp outn l0p l0n ... l9p l9n sop son sip sin iref en th0 th1 th2 vdd vss | the drawn macro: every block above, the two 20 kohm sense-tap head pieces, and their wiring |
 | coil | a b | lumped L with series R for Q = 8 at 5 GHz, the one element that is not a kit device |
 | ctrl | pd trim0 trim1 trim2 en th0 th1 th2 vdd vss | gate netlist of rtl/ruspeak_ctrl.sv on the kit's cells (generated: `make cells/ctrl.spice`) |
-| ruspeak | inp inn outp outn iref pd trim0 trim1 trim2 vdd vss | top level; ruspeak_open opens the offset loop for the loop bench |
+| ruspeak | inp inn outp outn iref pd trim0 trim1 trim2 vdd vss | top level: ruspeak_core, its twenty coils and ctrl; ruspeak_open brings out the loop's break for the loop bench |
 
 ## 2. Design
 Each gain cell's gain is (gm / Id) V_R, where V_R = 0.30 V is its load's drop at balance. Headroom
@@ -54,7 +56,7 @@ capacitance; their size is set against the group-delay row.
 
 Each tail is a mirror of one reference finger. The finger's drain is held at the pair's common
 source by a replica pair (gates on the inputs, scaled to the 100 uA reference), so the ratio holds
-at balance and in limiting while the tails sit as low as 0.077 V at ss_hot_lowr.
+at balance and in limiting while the tails sit as low as 0.076 V at ss_hot_lowr.
 
 Rail pb feeds term_in and the nine cells. It is 10 units of a weak-inversion master (T / R), 5 of
 a Vgs/R branch and 5 of iref, in 5 uA units of 20. Relative to tt it gives 1.007, 1.196, 0.887 and
@@ -72,79 +74,109 @@ offset loop take a copy of iref. The codes of trim[2:0] set every output as foll
 Codes above 3 repeat code 3 because the tails have no headroom left for more current at
 ss_hot_lowr. With pd = 1, en and every th are 0 and every tail is off.
 
-## 3. Drawn core
-layout/gain_chain.tcl draws gain_chain in Magic from the kit's device generators and hand-drawn
-layers; the table at its top holds the rows of cells/gain_chain.spice. Each input pair is one
-diffusion of two-finger units in a mirrored A/B pattern with dummies; the tail and its reference
-finger form one array with the reference at its centre; p and n sides are mirror images. The pair's
-drains are contacted at their far end only and rise to Metal3 straps, which keeps each output node
-at 9.5 to 20 fF of extracted wiring. layout/resistor_layers.py adds the resistor layers that
-Magic's GDS lacks. signoff/gain_chain.toml checks the core alone (DRC, LVS, capacitance
-extraction, the own row chain_alone_bw, the planted layout fault), and `make rules` measures LU.b
-and the wide-metal spacing rules with the project's own script (doc/layout_rules.md). Every bench
-of signoff/ruspeak.toml simulates the extracted core, and the coils are sized for m = 3.1 on the
-extracted node capacitance at tt. Plot: doc/plots/gain_chain_layout.png.
+The offset loop senses the chain's output through two 20 kohm rhigh head pieces that stand at the
+driver's input, so the last cell's node carries only their near ends. Their far ends (sop, son)
+and the starts of the long bodies (sip, sin) are pins of the macro, which ruspeak joins; the loop
+bench opens the loop there.
+
+## 3. Drawn macro
+Each leaf is a Magic Tcl script in layout/ that places the kit's device generators and draws its
+own wiring with the helpers of layout/draw.tcl; layout/resistor_layers.py adds the resistor layers
+that Magic's GDS lacks. The matching follows one rule set: every differential pair is
+common-centroid in both axes with dummies at both ends (each device of gain_chain's pairs has an
+even number of two-finger units), every mirror array has its reference at the centre, the two
+sides' rppd sit side by side, the loop's rhigh bodies are interleaved and its cap_cmim halves lie
+in an ABBAABBA row, and the bias master's 1 : 8 pair is a 3 x 3 with the unit at the centre.
+
+| leaf | script | size (um) | own configuration and row |
+|---|---|---|---|
+| term_in | layout/term_in.tcl | 36.2 x 35.8 | signoff/term_in.toml: S11 of the block alone, 100 MHz to 5 GHz, <= -10 dB |
+| gain_chain | layout/gain_chain.tcl | 200.9 x 72.5 | signoff/gain_chain.toml: chain_alone_bw (out of reach) and the planted layout fault |
+| out_driver | layout/out_driver.tcl | 34.4 x 63.5 | signoff/out_driver.toml: differential output resistance at 1 GHz, 80 to 110 ohm |
+| offset_loop | layout/offset_loop.tcl | 259.0 x 41.6 | signoff/offset_loop.toml: filter time constant, 30.8 to 83.5 us |
+| bias_tree | layout/bias_tree.tcl | 271.0 x 98.2 | signoff/bias_tree.toml: start-up of the block alone, <= 2 us |
+
+layout/ruspeak_core.tcl places the leaves and draws straight wires between their pins; it is no
+router. Signal runs left to right along the top: input pins, term_in, the nine cells, the sense
+taps and the driver, output pins on Metal5 at the right edge. Under the row lie a Metal3 vss bus
+and a channel of Metal4 tracks, then the offset loop, then the bias tree. The twelve bias lines
+leave the bias tree's left edge, rise in a Metal5 column at the macro's left edge and run along
+the channel to each block's Metal5 stub. The loop's feedback drains rise on Metal5 in the gap
+between term_in and cell 1, 6 um apart. vdd is on TopMetal2 (the row's rails and a strap down the
+left edge) and vss on TopMetal1 (a strap down the left edge joining the rails). The macro is
+313.4 um by 234.6 um; its coil ports are the leaves' TopMetal2 pads. Plot:
+doc/plots/ruspeak_core_layout.png (`make layout-plot`); the core alone:
+doc/plots/gain_chain_layout.png.
+
+signoff/ruspeak_core.toml checks the macro (DRC, LVS, capacitance extraction, its LEF from
+`make lef`, and two rows on its bias lines: every block's reference between 300 and 900 mV at the
+operating point), and `make rules` measures LU.b and the wide-metal spacing rules on it with the
+project's own script (doc/layout_rules.md). signoff/ruspeak.toml lists ruspeak_core with its
+layout, so every bench simulates the extracted macro: each run's cells.spice holds the extracted
+ruspeak_core (1606 MOS, 2571 capacitors) and no schematic block. The coils are sized for m = 3.1
+on the macro's extracted node capacitance at tt.
 
 ## 4. Results
-The table gives every row of signoff/ruspeak.toml. Run: `signoff run signoff/ruspeak.toml` as
-`make check` runs it (`.ci/run` on a clean clone of b5277c9 with an empty HOME, 2026-12-25, 26
-minutes, SIGNOFF OPEN with only the two own bandwidth targets open); its table is
-build/signoff/ruspeak/spec/table.md. The transistor figures equal those of the previous CI run
-(b7f63a7), and the model figures those of `signoff sim ... model --corner C`. View: **extracted** core (gain_chain, capacitance only) with every other block as
-schematic, for every transistor row; the model rows are the Verilog-A chain fitted on that view;
-logic rows from Icarus and the kit's OpenROAD flow. Trim code 3.
+The table gives every row of signoff/ruspeak.toml at tt and at its worst corner, before the macro
+(gain_chain drawn and extracted, every other block as its schematic: `signoff run
+signoff/ruspeak.toml` on a checkout of 92e60e8) and on the extracted macro (`signoff run
+signoff/ruspeak.toml --only spec` on this tree, 2026-12-25, with the loop and trim benches from
+`signoff sim`). Trim code 3. The logic rows come from Icarus and the kit's OpenROAD flow and did
+not change.
 
-| row | limit | tt | worst (corner) | view | state |
+| row | limit | before: tt | before: worst | macro: tt | macro: worst |
 |---|---|---|---|---|---|
-| gain | >= 32 dB | 39.15 dB | 33.84 dB (ss_hot_lowr) | extracted | met |
-| bandwidth | >= 5 GHz | 6.17 GHz | 5.24 GHz (ss_hot) | extracted | met |
-| peaking | <= 1 dB | 0.08 dB | 0.11 dB (ss_hot) | extracted | met |
-| group_delay | <= 12 ps | 7.04 ps | 10.27 ps (ss_cold) | extracted | met |
-| low_corner | <= 1000 kHz | 44.8 kHz | 53.8 kHz (ff_cold) | extracted | met |
-| swing | >= 300 mVppd | 480.2 mVppd | 365.1 mVppd (ss_hot_lowr) | extracted | met |
-| offset | <= 1.5 mV | 0.81 mV, worst of 30 samples | | extracted | met |
-| power | <= 60 mW | 52.7 mW | tt only | extracted | met |
-| loop_stability | >= 60 deg | 94.5 deg | 92.3 deg (ss_cold) | extracted | met |
-| startup | <= 2 us | 0.30 us | 0.36 us (ss_hot_lowr) | extracted | met |
-| function_typical | 0 errors | 0 | tt only | extracted | met |
-| function | 0 errors | 0 | 0 at every corner | extracted | met |
-| model_bandwidth | <= 10 % | 1.12 % | 1.81 % (ss_cold) | model on extracted | met |
-| logic_bench / logic_reset | 0 / 0 | 0 / 0 | | Icarus | met |
-| logic_routing | 0 | 0 | | OpenROAD | met |
-| logic_slack_slow / _fast | >= 0 ns | 4.38 / 4.16 ns | | OpenROAD | met |
-| s11 (stretch) | <= -10 dB | -16.1 dB | -15.3 dB (ff_cold) | extracted | met |
-| eye (stretch) | >= 0.7 UI | 0.995 UI | 0.985 UI (ss_hot) | model | met |
-| model_fit (own) | <= 5 % | 1.5 % | 3.7 % (ss_cold) | model on extracted | met |
-| model_peaking (own) | <= 1 dB | 0.05 dB | 0.08 dB (ss_hot) | model | met |
-| rppd_noise_ratio / rhigh_noise_ratio (own) | 0.9 to 1.1 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | kit resistors | met |
-| chain_bw_target (own) | >= 5.6 GHz | 6.17 GHz | 5.24 GHz (ss_hot) | extracted | **missed**, out of reach after three attempts |
-| trim_monotonic (own) | >= 0.5 mA | 6.23 mA | tt only | extracted | met |
-| trim_top_equal (own) | <= 1 % | 0 % | tt only | extracted | met |
-| coil_m_min / coil_m_max (own) | 2.9 / 3.3 | 3.10 / 3.10 | tt only | extracted | met |
-| chain_alone_bw (own, gain_chain.toml) | >= 5.5 GHz | 6.33 GHz | 5.36 GHz (ss_hot) | extracted | **missed**, out of reach after three attempts |
+| gain | >= 32 dB | 39.15 | 33.84 (ss_hot_lowr) | 38.81 | 33.22 (ss_hot_lowr) |
+| bandwidth | >= 5 GHz | 6.17 | 5.24 (ss_hot) | 5.95 | 5.03 (ss_hot) |
+| peaking | <= 1 dB | 0.08 | 0.11 (ss_hot) | 0.09 | 0.12 (ss_hot) |
+| group_delay | <= 12 ps | 7.04 | 10.27 (ss_cold) | 7.12 | 10.12 (ss_cold) |
+| low_corner | <= 1000 kHz | 44.8 | 53.8 (ff_cold) | 42.3 | 51.0 (ff_cold) |
+| swing | >= 300 mVppd | 480.2 | 365.1 (ss_hot_lowr) | 480.8 | 345.1 (ss_hot_lowr) |
+| offset | <= 1.5 mV | | 0.81, worst of 30 samples | | 0.58, worst of 30 samples |
+| power | <= 60 mW | 52.7 | tt only | 52.7 | tt only |
+| loop_stability | >= 60 deg | 94.5 | 92.3 (ss_cold) | 94.3 | 91.7 (ss_cold) |
+| startup | <= 2 us | 0.30 | 0.36 (ss_hot_lowr) | 0.27 | 0.39 (ss_hot_lowr) |
+| function_typical | 0 errors | 0 | tt only | 0 | tt only |
+| function | 0 errors | 0 | 0 at every corner | 0 | 0 at every corner |
+| model_bandwidth | <= 10 % | 1.12 | 1.81 (ss_cold) | 1.10 | 1.84 (ss_cold) |
+| logic_bench / logic_reset / logic_routing | 0 | 0 | | 0 | |
+| logic_slack_slow / _fast | >= 0 ns | 4.38 / 4.16 | | 4.38 / 4.16 | |
+| s11 (stretch) | <= -10 dB | -16.1 | -15.3 (ff_cold) | -15.4 | -14.8 (ff_cold) |
+| eye (stretch, model) | >= 0.7 UI | 0.995 | 0.985 (ss_hot) | 0.995 | 0.985 (ss_cold) |
+| model_fit (own) | <= 5 % | 1.5 | 3.7 (ss_cold) | 1.9 | 4.2 (ss_cold) |
+| model_peaking (own) | <= 1 dB | 0.05 | 0.08 (ss_hot) | 0.06 | 0.09 (ss_hot) |
+| rppd / rhigh_noise_ratio (own) | 0.9 to 1.1 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| chain_bw_target (own) | >= 5.6 GHz | 6.17 | **5.24 (ss_hot), missed** | 5.95 | **5.03 (ss_hot), missed** |
+| trim_monotonic (own) | >= 0.5 mA | 6.23 | tt only | 6.21 | tt only |
+| trim_top_equal (own) | <= 1 % | 0 | tt only | 0 | tt only |
+| coil_m_min / coil_m_max (own) | 2.9 / 3.3 | 3.10 / 3.10 | tt only | 3.09 / 3.10 | tt only |
+| chain_alone_bw (own, gain_chain.toml) | >= 5.5 GHz | 6.33 | **5.36 (ss_hot), missed** | 6.31 | **5.31 (ss_hot), missed** |
 
-The model bench also prints figures that no row holds: the PRBS15 eye of 12000 bits with input
-noise sized from .noise is 0.88 to 0.915 UI wide, and the input-referred noise to 7.5 GHz is 147
-to 218 uV rms, which gives a sensitivity estimate of 3.7 to 4.7 mVppd at a BER of 1e-12 (doc/datasheet.md,
-sections 5 and 7).
+The macro costs 0.22 GHz at ss_hot and 0.6 dB of gain at ss_hot_lowr: term_in's output node
+carries 14 fF more (its own wiring, the loop's drains and the risers to them), and the pairs of
+cells 1 to 4 and 6 and 9 gained fingers for their even unit counts (doc/failures.md, "Drawn
+macro"). The two own bandwidth targets stay out of reach after three recorded attempts each
+(doc/attempts/), as signoff/pending says.
+
+The leaf configurations and the macro's own give these figures (`signoff run` of each, this tree).
+
+| configuration | DRC | LVS | row | tt | worst (corner) |
+|---|---|---|---|---|---|
+| term_in | clean | match | S11 <= -10 dB | -15.42 | -14.77 (ff_cold) |
+| out_driver | clean | match | output resistance 80 to 110 ohm | 92.4 | 85.3 (ff_cold), 100.9 (ss_cold) |
+| offset_loop | clean | match | filter time constant 30.8 to 83.5 us | 48.0 | 34.6 (ss_hot_lowr), 76.6 (ss_cold) |
+| bias_tree | clean | match | start-up <= 2 us | 0.26 | 0.40 (ss_hot_lowr) |
+| gain_chain | clean | match | chain_alone_bw >= 5.5 GHz | 6.31 | 5.31 (ss_hot), out of reach |
+| ruspeak_core | clean | match | bias references 300 to 900 mV | 402 to 412 | 402 (ff_cold), 548 (ss_hot_lowr) |
 
 Four planted faults are [[fault]] entries, each a patch applied to a copy:
 
 | fault | what it plants | caught by |
 |---|---|---|
 | tests/faults/coil_next_input_only.patch | cell 1's coil sized on the next stage's input alone | coil_m_max |
-| tests/faults/coils_max_bandwidth.patch | every coil sized for m = 1.41, the maximum-bandwidth value | model_peaking (the model's peaking, 6.49 dB at tt) |
+| tests/faults/coils_max_bandwidth.patch | every coil sized for m = 1.41, the maximum-bandwidth value | model_peaking |
 | tests/faults/cap_plate_via_one_side.patch (gain_chain.toml) | the Via4 row under one neutralising cap's bottom plate drawn on the other side, leaving that plate open | LVS of gain_chain |
 | tests/faults/ctrl_swap_th.patch | thermometer legs th[0] and th[1] swapped in the logic | logic_bench |
-
-The design's own targets of the corner work, against the same run: gain >= 33.5 dB at every corner
-(met, 33.84), bandwidth >= 5.6 GHz (missed at ss_hot, 5.24), group delay <= 8 ps (missed at
-ss_hot, ss_hot_lowr and ss_cold, 10.27 worst), swing >= 400 mVppd (missed at ss_hot_lowr, 365.1),
-low corner <= 200 kHz (met), power <= 56 mW at tt (met), every tail >= 0.12 V at ss_hot_lowr
-(missed, 0.077 V; the replica holds the tail currents within 5 % of nominal there). The offset
-bench's 30 samples give a chain gain of 38.05 to 39.99 dB at tt. Plots from `make sim` (extracted
-core, tt): doc/plots/ac_tt.png and doc/plots/eye_tt.png; from `make plots`: doc/plots/ac_corners.png
-(five corners) and doc/plots/eye_model_tt.png (the model's noisy PRBS15 eye at tt).
 
 ## 5. How to build and check
 - Needs: ngspice 45, OpenVAF, Icarus Verilog, Yosys (read_slang built in), Magic, KLayout,
@@ -154,17 +186,53 @@ core, tt): doc/plots/ac_tt.png and doc/plots/eye_tt.png; from `make plots`: doc/
   last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
   signoff/pending.
 - Test command (what CI runs, `.ci/run`): **`make check`**. It builds the generated files, the
-  compiled model stage (build/model/ruspeak_stage.osdi) and the layout, checks that the generated files equal what their generators make, runs pytest, the
-  logic bench and the layout rules, prints signoff/pending, and runs `signoff run` on every
-  configuration in signoff/.
-- `make layout`: build/layout/gain_chain.gds; `make layout-plot`: the layout's PNG.
+  compiled model stage (build/model/ruspeak_stage.osdi), every leaf's layout, the macro and its
+  LEF, checks that the generated files equal what their generators make, runs pytest, the logic
+  bench and the layout rules, prints signoff/pending, and runs `signoff run` on every
+  configuration in signoff/ at once, each log headed by its configuration's minutes.
+- `make layout`: build/layout/NAME.gds for every leaf and the macro; `make lef`:
+  build/lef/ruspeak_core.lef; `make layout-plot`: the macro's PNG.
 - `make sim`: ac and prbs at tt, their figures and the two plots.
 - `make plots`: the datasheet's curves, ac at the five corners and the model's eye at tt.
+- `make eyes`: the model's noisy PRBS15 record and the chain's .noise at the five corners
+  (bench `eyes`), too long for CI; each corner's figures or failure go to build/eyes/CORNER.log,
+  and the datasheet records them with their run.
 - `make rules` (GDS=path): the project's own LU.b and wide-metal spacing margins.
 - One bench at one corner: `signoff sim signoff/ruspeak.toml BENCH --corner tt`. Benches with no
   row of their own run this way: `cell` (the cell study), `bias_tree` (the bias block alone; its
-  device probes need `--schematic`), `ctrl_gates` (the logic's gate netlist in ngspice) and
-  `input_stress` (the pin amplitude at which the input pair reaches the supply).
+  device probes need `--schematic`), `ctrl_gates` (the logic's gate netlist in ngspice),
+  `input_stress` (the pin amplitude at which the input pair reaches the supply), `noise` (the
+  chain's .noise) and `eyes`.
+
+### CI budget
+With every block extracted a bench runs about nine times slower than on the schematic: the
+extraction lists 1606 MOS, one a finger, against about 250 instances in the schematic. Before
+ruspeak.toml moved to the macro, one prbs and one startup run were timed on the extracted macro
+(`signoff sim`, CPU seconds on this 8-core machine): prbs 283 s at tt, and at ss_cold its
+operating point failed; startup 313 s at tt and 332 s at ss_cold. The benches were then changed:
+KLU in every transistor bench but .noise, rshunt for the operating points, a 5 ps step limit on
+prbs (the swing moved by 0.06 % against 1 ps), reltol 5e-4 on startup (0.4 ns), and the trim
+bench without its transient. The chain's .noise and the model's noisy PRBS15 record, which hold
+no row, left CI for `make eyes`. The budget, bench by bench, from the spec run above:
+
+| configuration | bench or check | runs | CPU per run (s) | CPU (s) |
+|---|---|---|---|---|
+| ruspeak | startup | 5 | 107 to 235 | 858 |
+| ruspeak | prbs | 5 | 152 to 182 | 846 |
+| ruspeak | model | 5 | 48 to 115 | 460 |
+| ruspeak | offset | 30 | 8 to 19 | 344 |
+| ruspeak | loop | 5 | about 40 | 200 |
+| ruspeak | ac | 5 | 15 to 25 | 93 |
+| ruspeak | trim, coils, resistor_noise | 7 | | 45 |
+| ruspeak | flow, ctrl | 2 | | 50 |
+| ruspeak | faults: model at 5 corners, coils at 5, logic | 11 | | 530 |
+| bias_tree | DRC, LVS, start-up at 5 corners | | 85 to 100 | 470 |
+| ruspeak_core | DRC, LVS, LEF, bias rows at 5 corners | | | 150 |
+| gain_chain, term_in, out_driver, offset_loop | DRC, LVS, rows, layout fault | | | 120 |
+
+That is about 4200 CPU seconds. The configurations run at once, so on a machine of two to four
+cores the spec's 30 minutes hold with the build, pytest and the flow. The CI log of the clean
+clone below gives each configuration's minutes.
 
 ## 6. Behavioural model
 model/ruspeak_stage.va holds one stage: a tanh limiter (small-signal gain a0, limited swing vlim)
@@ -172,18 +240,19 @@ into a shunt-peaked node (pole fp, coil zero fz) and a second pole fp2, with inp
 common modes and, for the first stage, the termination. model/ruspeak_model.spice chains eleven
 stages. The bench `model` (`python3 -m ruspeak.model_bench`) fits every stage at the corner being
 run from the open chain's stage runs (benches/model_stages.sp), runs the transistor chain's own ac
-and noise decks, writes the fitted cards to stages.inc under its run folder, and runs the model's ac
-(benches/model_ac.sp) and its long PRBS7 and noisy PRBS15 records (benches/model_prbs.sp). To use
-the model elsewhere, compile the stage with `openvaf model/ruspeak_stage.va`, load it with
-`pre_osdi`, include model/ruspeak_model.spice and a corner's stages.inc, and instance
-`ruspeak_model inp inn outp outn`.
+deck, writes the fitted cards to stages.inc under its run folder, and runs the model's ac
+(benches/model_ac.sp) and a long noiseless PRBS7 record (benches/model_prbs.sp). The bench `eyes`
+(`python3 -m ruspeak.model_bench --long`, `make eyes`) adds the chain's noise deck and a noisy
+PRBS15 record. To use the model elsewhere, compile the stage with `openvaf
+model/ruspeak_stage.va`, load it with `pre_osdi`, include model/ruspeak_model.spice and a corner's
+stages.inc, and instance `ruspeak_model inp inn outp outn`.
 
 ## 7. Layout of the repository
 cells/ (one block a file) · benches/ (plain ngspice decks; benches/prbs7_src.inc is generated by
 `python3 -m ruspeak.prbs`) · model/ (the Verilog-A stage and the chain) · ruspeak/ (Python: ac
 figures, loop margin, PRBS7 and PRBS15, eye, noise, coil sizing, the closed-form peaked stage, the
 model fit and bench, datasheet plots) · rtl/ tb/ flow/ (the logic, its Icarus bench, its
-synthesis to the kit's cells and its OpenROAD flow) · layout/ (the core in Magic Tcl, the resistor
-layers, the plot, the rules measurement) · signoff/ (configurations, locked limits copy, pending) ·
-tests/ (pytest, cases, planted faults) · doc/ (datasheet.md, design_review.rst, failures.md,
-layout_rules.md, plots).
+synthesis to the kit's cells and its OpenROAD flow) · layout/ (draw.tcl, one script a leaf, the
+macro, the LEF script, the resistor layers, the plot, the rules measurement) · signoff/
+(configurations, locked limits copy, pending) · tests/ (pytest, cases, planted faults) · doc/
+(datasheet.md, design_review.rst, failures.md, layout_rules.md, attempts/, plots).

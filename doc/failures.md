@@ -365,3 +365,84 @@ fits of its stage runs at tt.
   ("unrecognized parameter (rcin) - ignored"). Fix: rcin in model/ruspeak_stage.va; the bench
   now fails a run on that warning or a model issue, and tests/test_stage_model.py holds the
   compiled stage to its closed forms (AC within 1e-4, DC tanh, common modes).
+
+## Drawn leaves
+Each leaf was drawn in its own script and checked in its own configuration (signoff/NAME.toml:
+DRC, LVS, extraction and one row at the five corners).
+
+- What: term_in's termination resistors had their EXTBlock 0.28 um apart (rule EXTB.b, 0.31).
+  Cause: both input ends sat exactly on the pins' line. Fix: each end moved 0.05 um off the line.
+- What: Metal3 notches of 0.11 um at the ends of term_in's pair (M3.b). Cause: 1.2 um via3 pads
+  at 0.51 um pitch stood out of a 0.6 um bus. Fix: the bus is 1.3 um tall.
+- What: term_in's output wiring was 5.92 and 6.18 fF with the loads right of the tail column.
+  Fix: the loads over the pair's right end, 5.65 and 5.96 fF. Still about 0.8 fF over the
+  5 fF budget: 1.7 to 2.1 fF of it is drain-to-tail coupling inside the 100 um pair and 1.0 fF
+  coupling to the gate bus.
+- What: out_driver's first LVS found vdd cut off from the back-termination. Cause: a TopVia2 area
+  of 1.6 um gets no cut in Magic. Fix: 1.9 um.
+- What: out_driver's inputs coupled 2.8 fF to each other and its outputs carried 11.6 and 12.0 fF.
+  Cause: the replica feeds ran 1 um apart over 28 um, and a Metal5 vdd plate covered both output
+  straps. Fix: feeds 3.06 um apart, Metal5 only over the resistors' vdd halves, outputs on
+  Metal5: 9.15 and 8.77 fF on the inputs (3 fF of it the replica feeds), 9.50 and 9.91 fF on the
+  outputs.
+- What: offset_loop's rhigh rows had their EXTBlock 0.12 um apart, and the bias tree's resistor
+  strings too (28 errors). Cause: layout/resistor_layers.py grows EXTBlock by 0.18 um round each
+  resistor, and rows at the generator's 0.48 um spacing leave too little between them. Fix: row
+  pitch 1.17 um in the loop, 0.7 um gaps in the bias tree.
+- What: the loop's cap halves were to be 57.7 um plates. Cause: Magic's cap_cmim generator stops
+  at 30 um a side. Fix: each half as four 28.85 um units of the same area, in an ABBAABBA row; the
+  schematic lists the units alike.
+- What: the loop's filter time constant is 47.5 us at tt, not the 40 us of its first sizing.
+  Cause: the kit's rhigh model narrows the body by 0.04 um and rises at this bias, 2.36 Mohm for
+  1456 squares. Nothing changed; the row loop_filter_tau holds the schematic's corner spread
+  widened by 10 % each way.
+- What: the bias tree's first LVS found 241 PMOS against 116. Cause: its Metal1 gate bus stopped
+  at every switch finger. Fix: the bus runs on over fingers with no head on that side. Then pb and
+  pi were shorted to vdd: the via from a rail's gate bus sat on a vdd contact in rows with an
+  even number of diode pairs; it now sits on the middle diode finger. Then one device reached vss
+  only through the substrate: every vss line got its via3 on the rail.
+- What: the bias tree's start-up bench did not finish within signoff's 30 minutes at tt on the
+  extracted block. Cause: 761 finger devices, many carrying nA, against the default abstol of
+  1 pA (22 Newton iterations a time point against 2.2 on the schematic). Fix: abstol 100 pA.
+- What: every leaf's bounding box began at -0.03 um. Cause: the substrate ties' pSD grows 0.03 um
+  past their diffusion in the GDS. Fix: the ties start 0.03 um inside the cell (gain_chain keeps
+  its overhang).
+
+## Drawn macro
+Figures from `signoff sim signoff/ruspeak.toml BENCH --corner C` with ruspeak_core listed with
+its layout (every block drawn and extracted, capacitance only).
+
+- What: LVS of the macro found the nine gain-cell bias lines open. Cause: Magic writes no cut
+  for a via area that rounds to 0.195 um, which a centre on an odd 2.5 nm gives when each edge is
+  rounded to the 5 nm grid. Fix: layout/draw.tcl puts every via centre on the grid first.
+- What: DRC found Via1 of 0.19 by 0.235 um at the sense taps' heads (V1.a). Cause: a via1 of the
+  macro's own over the rhigh generator's via1. Fix: the heads are joined on their own Metal2.
+- What: signoff's LEF check found Metal1 under no pin or obstruction at a sense tap's far head.
+  Cause: Magic's `lef write -hide` left the generator's contact Metal1 out of its obstruction.
+  Fix: the heads' Metal1 is repeated in the macro's own cell.
+- What: building the macro rewrote the leaves' Magic cells. Cause: `writeall` saves every
+  loaded cell back to its own folder. Fix: the macro saves only its own cell.
+- What: with every block drawn the chain lost bandwidth: 5.02 GHz at ss_hot against 5.24 on the
+  extracted core with schematic blocks, and 5.95 against 6.17 GHz at tt. Cause: term_in's output
+  node rose from 70.4 to 85.7 fF: term_in's own wiring (5.65 fF), the loop's feedback drains
+  (2.6 fF), the two injection risers of about 80 um up from the loop and the bridges to cell 1;
+  the two risers 2.3 um apart coupled 3.2 fF to each other, which the differential signal sees
+  twice. Node 0's stage alone (bw_n1) fell from 19.1 to 15.5 GHz at ss_hot. The even pair units of
+  cells 1 to 4 add about 2 % to their nodes. Fix: the risers 6 um apart (coupling 1.9 fF, node
+  84.2 fF) and every coil refitted for m = 3.1 on the macro's node C at tt (lcoil0 0.457 to
+  0.565 nH). The 5 GHz row holds at 5.03 GHz at ss_hot; chain_bw_target and chain_alone_bw stay
+  out of reach with new best figures (signoff/pending).
+- What: the prbs bench's operating point failed at ss_cold on the macro (gmin and source stepping,
+  then the transient operating point), and with KLU the ac and loop benches' too. Cause: the
+  extraction keeps metal islands joined to the circuit by capacitance alone, and mirror nodes that
+  float while source stepping; KLU takes a 1 Tohm shunt beside them for a singular matrix. Fix:
+  rshunt 1e12 in the transient benches, rshunt 1e10 with source stepping at once (gminsteps=0)
+  in the AC benches.
+- What: the extracted macro ran about nine times slower than its schematic (prbs 283 s against
+  31 s at tt). Cause: 1040 NMOS and 566 PMOS instances, one a finger, against about 250 in the
+  schematic, and 2571 coupling capacitors. Fix: KLU (ac twice as fast, prbs 1.9 times), a 5 ps
+  step limit on prbs, 10 ns points and reltol 5e-4 on the start-up bench (2.4 times), the
+  trim bench's transient and the chain's .noise out of CI (README, section 5).
+- What (found while drawing term_in): `ac lin 2 100e6 5e9` writes one point in ngspice 45, so the
+  ac, model and noise benches had interpolated their 5 GHz (or 7.5 GHz) edge. Fix: three points,
+  and ruspeak.post fails when the second sweep has no point at either edge.

@@ -5,12 +5,17 @@ layout/rules.py reads a GDS flat from its top cell and measures two of the kit's
 latch-up reach LU.b, and the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. A margin
 is the measured value less the rule's limit, so it is negative when the rule is broken. It runs
 with $PYTHON_EXE (`import klayout.db`) and is called by `make rules`, which `make check` runs on
-the drawn core after `make layout`:
+the drawn macro after `make layout`:
 
 ```
-make rules                                   # build/layout/gain_chain.gds
+make rules                                   # build/layout/ruspeak_core.gds
 make rules GDS=path.gds RULES_CELL=top       # another file, or one top cell of several
 ```
+
+On the macro (`make rules`, this tree) the farthest N+ point lies 11.54 um from a tie (margin
+8.46 um over 131 N+ areas and 33 ties), the closest space beside a wide Metal1 line is 0.745 um
+(margin 0.525 um), and beside a wide line of Metal2 to Metal5 0.300 um (margin 0.060 um, at the
+filter inputs' Metal4 stubs near the macro's right edge).
 
 `make rules` fails when the script cannot measure and when any margin is negative. The full DRC
 and LVS of the kit are run by `signoff`, not here.
