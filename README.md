@@ -158,6 +158,10 @@ cells 1 to 4 and 6 and 9 gained fingers for their even unit counts (doc/failures
 macro"). The two own bandwidth targets stay out of reach after three recorded attempts each
 (doc/attempts/), as signoff/pending says.
 
+Plots of the extracted macro: doc/plots/ac_tt.png and doc/plots/eye_tt.png (`make sim`, tt),
+doc/plots/ac_corners.png (ac at the five corners) and doc/plots/eye_model_tt.png (the model's
+noisy PRBS15 eye at tt), both from `make plots`.
+
 The leaf configurations and the macro's own give these figures (`signoff run` of each, this tree).
 
 | configuration | DRC | LVS | row | tt | worst (corner) |
