@@ -3,6 +3,7 @@ Ruspeak macro bias bench: every block's bias reference on the drawn macro alone
 * core_bias.sp  bias references of the macro at its operating point
 * ==============================================================================
 .include $ROOT/cells/coil.spice
+.include $ROOT/cells/ruspeak.spice
 vdd vdd 0 {vdd}
 
 * pins as in the product, trim code 3
@@ -17,27 +18,27 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* coils and the loop closed as ruspeak closes them
-xl0p vdd l0p coil l=0.46n
-xl0n vdd l0n coil l=0.46n
-xl1p vdd l1p coil l=1.7n
-xl1n vdd l1n coil l=1.7n
-xl2p vdd l2p coil l=1.7n
-xl2n vdd l2n coil l=1.7n
-xl3p vdd l3p coil l=1.7n
-xl3n vdd l3n coil l=1.7n
-xl4p vdd l4p coil l=1.7n
-xl4n vdd l4n coil l=1.7n
-xl5p vdd l5p coil l=1.3n
-xl5n vdd l5n coil l=1.3n
-xl6p vdd l6p coil l=0.9n
-xl6n vdd l6n coil l=0.9n
-xl7p vdd l7p coil l=0.7n
-xl7n vdd l7n coil l=0.7n
-xl8p vdd l8p coil l=0.4n
-xl8n vdd l8n coil l=0.4n
-xl9p vdd l9p coil l=0.6n
-xl9n vdd l9n coil l=0.6n
+* the product's coils, and the loop closed as ruspeak closes it
+xl0p vdd l0p coil l={lcoil0}
+xl0n vdd l0n coil l={lcoil0}
+xl1p vdd l1p coil l={lcoil1}
+xl1n vdd l1n coil l={lcoil1}
+xl2p vdd l2p coil l={lcoil2}
+xl2n vdd l2n coil l={lcoil2}
+xl3p vdd l3p coil l={lcoil3}
+xl3n vdd l3n coil l={lcoil3}
+xl4p vdd l4p coil l={lcoil4}
+xl4n vdd l4n coil l={lcoil4}
+xl5p vdd l5p coil l={lcoil5}
+xl5n vdd l5n coil l={lcoil5}
+xl6p vdd l6p coil l={lcoil6}
+xl6n vdd l6n coil l={lcoil6}
+xl7p vdd l7p coil l={lcoil7}
+xl7n vdd l7n coil l={lcoil7}
+xl8p vdd l8p coil l={lcoil8}
+xl8n vdd l8n coil l={lcoil8}
+xl9p vdd l9p coil l={lcoil9}
+xl9n vdd l9n coil l={lcoil9}
 xdut inp inn outp outn l0p l0n l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n l8p l8n
 + l9p l9n sp sn sp sn iref en th0 th1 th2 vdd 0 ruspeak_core
 

@@ -50,7 +50,8 @@ proc subckt_ports {name} {
 }
 
 # Each leaf's extent and the centre of each port label, in the leaf's own coordinates.
-# findlabel needs a box to exist before it moves it.
+# findlabel needs a box to exist before it moves it, and leaves it where it was when the
+# label is missing.
 foreach leaf $leaves {
     load $leaf
     select top cell
@@ -60,6 +61,7 @@ foreach leaf $leaves {
         box values 0 0 0 0
         findlabel $name
         lassign [box values] x1 y1 x2 y2
+        if {$x1 == 0 && $y1 == 0 && $x2 == 0 && $y2 == 0} {error "$leaf: no label $name"}
         set pin($leaf,$name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     }
 }
@@ -114,7 +116,6 @@ set loop_bottom [expr {$loop_top - [height offset_loop]}]
 # bias tree under the loop
 set bias_top [expr {$loop_bottom - $bias_gap}]
 set origin(bias_tree) [list [expr {$bias_x - [left bias_tree]}] [expr {$bias_top - [top bias_tree]}]]
-set bias_bottom [expr {$bias_top - [height bias_tree]}]
 
 set macro_right [expr {max($row_right, [lindex $origin(offset_loop) 0] + [right offset_loop],
                            $bias_x + [width bias_tree]) + $margin}]

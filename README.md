@@ -171,7 +171,7 @@ The leaf configurations and the macro's own give these figures (`signoff run` of
 | offset_loop | clean | match | filter time constant 30.8 to 83.5 us | 48.0 | 34.6 (ss_hot_lowr), 76.6 (ss_cold) |
 | bias_tree | clean | match | start-up <= 2 us | 0.26 | 0.40 (ss_hot_lowr) |
 | gain_chain | clean | match | chain_alone_bw >= 5.5 GHz | 6.31 | 5.31 (ss_hot), out of reach |
-| ruspeak_core | clean | match | bias references 300 to 900 mV | 402 to 412 | 402 (ff_cold), 548 (ss_hot_lowr) |
+| ruspeak_core | clean | match | bias references 300 to 900 mV | 424 to 442 | 402 (ff_cold), 548 (ss_hot_lowr) |
 
 Four planted faults are [[fault]] entries, each a patch applied to a copy:
 
