@@ -1,5 +1,5 @@
 * ==============================================================================
-* gain_chain.spice  nine tapered gain cells, the drawn core
+* gain_chain.spice  nine tapered gain cells
 * ==============================================================================
 .include gain_cell.spice
 
