@@ -44,7 +44,8 @@ xdut inp inn outp outn l0p l0n l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l
 
 * Each block's reference is a diode-connected finger fed by its own bias line: an open line
 * leaves it near 0 V, a line shorted to the supply near vdd.
-.option method=gear reltol=5e-4 klu rshunt=1e12
+* As in the ac bench: rshunt for the extraction's capacitive islands and source stepping at once.
+.option klu rshunt=1e10 gminsteps=0
 .control
 op
 let vb = vector(12)

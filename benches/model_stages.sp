@@ -19,7 +19,10 @@ xdut inp inn outp outn iref pd trim0 trim1 trim2 sop son hold hold vdd 0 ruspeak
 rholdp sop hold 1meg
 rholdn son hold 1meg
 
-.option method=gear reltol=5e-4 klu rshunt=1e12
+* As in the ac bench: rshunt for the extraction's capacitive islands and source stepping at once.
+* With a 1 Tohm shunt the operating point at ss_cold under the coil fault's coils did not converge
+* in 14 minutes.
+.option reltol=5e-4 klu rshunt=1e10 gminsteps=0
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n0p) v(xdut.xcore.n0n) v(xdut.xcore.s9p) v(xdut.xcore.s9n)
 + v(xdut.xcore.xchain_n1p) v(xdut.xcore.xchain_n1n) v(xdut.xcore.xchain_n2p) v(xdut.xcore.xchain_n2n)

@@ -12,9 +12,8 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-* The default reltol: at ss_cold the operating points of codes 0 and 7 did not converge at 1e-4.
-* rshunt gives the extracted macro's capacitive metal islands a 1 Tohm path.
-.option method=gear klu rshunt=1e12
+* As in the ac bench: rshunt for the extraction's capacitive islands and source stepping at once.
+.option klu rshunt=1e10 gminsteps=0
 .csparam vdd_pin={vdd}
 
 .control

@@ -438,6 +438,13 @@ its layout (every block drawn and extracted, capacitance only).
   float while source stepping; KLU takes a 1 Tohm shunt beside them for a singular matrix. Fix:
   rshunt 1e12 in the transient benches, rshunt 1e10 with source stepping at once (gminsteps=0)
   in the AC benches.
+- What: the first clean-clone CI run on the macro missed the coil fault coils_max_bandwidth: at
+  ss_cold, under the fault's coils, the model bench's stage runs never found their operating point
+  (gmin and source stepping failed, the transient operating point ran for 17 minutes and
+  stopped). Cause: KLU with a 1 Tohm shunt, which had passed every clean run. Fix: the stage
+  runs, the trim bench and the macro's bias bench take the ac bench's options (rshunt 10 Gohm,
+  source stepping at once); the fault then gives 3.4 to 11.9 dB of model peaking at the five
+  corners and every clean figure of the model bench moved by under 0.02 %.
 - What: the extracted macro ran about nine times slower than its schematic (prbs 283 s against
   31 s at tt). Cause: 1040 NMOS and 566 PMOS instances, one a finger, against about 250 in the
   schematic, and 2571 coupling capacitors. Fix: KLU (ac twice as fast, prbs 1.9 times), a 5 ps
