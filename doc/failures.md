@@ -444,7 +444,7 @@ its layout (every block drawn and extracted, capacitance only).
   stopped). Cause: KLU with a 1 Tohm shunt, which had passed every clean run. Fix: the stage
   runs, the trim bench and the macro's bias bench take the ac bench's options (rshunt 10 Gohm,
   source stepping at once); the fault then gives 3.4 to 11.9 dB of model peaking at the five
-  corners and every clean figure of the model bench moved by under 0.02 %.
+  corners, and the clean model bench's bandwidth error moved by at most 0.02 points.
 - What: the extracted macro ran about nine times slower than its schematic (prbs 283 s against
   31 s at tt). Cause: 1040 NMOS and 566 PMOS instances, one a finger, against about 250 in the
   schematic, and 2571 coupling capacitors. Fix: KLU (ac twice as fast, prbs 1.9 times), a 5 ps
