@@ -119,14 +119,14 @@ on the macro's extracted node capacitance at tt.
 ## 4. Results
 The table gives every row of signoff/ruspeak.toml at tt and at its worst corner, before the macro
 (gain_chain drawn and extracted, every other block as its schematic: `signoff run
-signoff/ruspeak.toml` on a checkout of 92e60e8) and on the extracted macro (`signoff run
-signoff/ruspeak.toml --only spec` on this tree, 2026-12-25, with the loop and trim benches from
-`signoff sim`). Trim code 3. The logic rows come from Icarus and the kit's OpenROAD flow and did
+signoff/ruspeak.toml` on a checkout of 92e60e8) and on the extracted macro (CI: `.ci/run` on a
+clean clone of 1ae9657 with an empty HOME, 2026-12-25; its tables are
+build/signoff/NAME/spec/table.md). Trim code 3. The logic rows come from Icarus and the kit's OpenROAD flow and did
 not change.
 
 | row | limit | before: tt | before: worst | macro: tt | macro: worst |
 |---|---|---|---|---|---|
-| gain | >= 32 dB | 39.15 | 33.84 (ss_hot_lowr) | 38.81 | 33.22 (ss_hot_lowr) |
+| gain | >= 32 dB | 39.15 | 33.84 (ss_hot_lowr) | 38.82 | 33.23 (ss_hot_lowr) |
 | bandwidth | >= 5 GHz | 6.17 | 5.24 (ss_hot) | 5.95 | 5.03 (ss_hot) |
 | peaking | <= 1 dB | 0.08 | 0.11 (ss_hot) | 0.09 | 0.12 (ss_hot) |
 | group_delay | <= 12 ps | 7.04 | 10.27 (ss_cold) | 7.12 | 10.12 (ss_cold) |
@@ -162,7 +162,7 @@ Plots of the extracted macro: doc/plots/ac_tt.png and doc/plots/eye_tt.png (`mak
 doc/plots/ac_corners.png (ac at the five corners) and doc/plots/eye_model_tt.png (the model's
 noisy PRBS15 eye at tt), both from `make plots`.
 
-The leaf configurations and the macro's own give these figures (`signoff run` of each, this tree).
+The leaf configurations and the macro's own give these figures (the same CI run).
 
 | configuration | DRC | LVS | row | tt | worst (corner) |
 |---|---|---|---|---|---|
@@ -217,7 +217,8 @@ operating point failed; startup 313 s at tt and 332 s at ss_cold. The benches we
 KLU in every transistor bench but .noise, rshunt for the operating points, a 5 ps step limit on
 prbs (the swing moved by 0.06 % against 1 ps), reltol 5e-4 on startup (0.4 ns), and the trim
 bench without its transient. The chain's .noise and the model's noisy PRBS15 record, which hold
-no row, left CI for `make eyes`. The budget, bench by bench, from the spec run above:
+no row, left CI for `make eyes`. The budget, bench by bench, from a spec-only `signoff run` on
+8 cores during the work and `signoff sim` of the benches changed after it:
 
 | configuration | bench or check | runs | CPU per run (s) | CPU (s) |
 |---|---|---|---|---|
@@ -234,9 +235,19 @@ no row, left CI for `make eyes`. The budget, bench by bench, from the spec run a
 | ruspeak_core | DRC, LVS, LEF, bias rows at 5 corners | | | 150 |
 | gain_chain, term_in, out_driver, offset_loop | DRC, LVS, rows, layout fault | | | 120 |
 
-That is about 4200 CPU seconds. The configurations run at once, so on a machine of two to four
-cores the spec's 30 minutes hold with the build, pytest and the flow. The CI log of the clean
-clone below gives each configuration's minutes.
+That is about 4200 CPU seconds. The configurations run at once. The CI run named in section 4 was
+held to 4 of this machine's 8 cores (`taskset -c 0-3 .ci/run`) to stand for a slower machine: it
+took 17.5 minutes (1051 s, 3236 CPU seconds) and gave these minutes.
+
+| configuration | minutes |
+|---|---|
+| ruspeak (spec 737 s, faults 254 s) | 16.5 |
+| bias_tree | 4.4 |
+| gain_chain | 1.5 |
+| ruspeak_core | 1.5 |
+| term_in | 0.7 |
+| offset_loop | 0.7 |
+| out_driver | 0.6 |
 
 ## 6. Behavioural model
 model/ruspeak_stage.va holds one stage: a tanh limiter (small-signal gain a0, limited swing vlim)

@@ -71,7 +71,7 @@ resistors) and ff_cold (ff, 1.26 V, -40 C, low resistors). Trim code 3.
 
 | parameter | limit | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold | worst | unit |
 |---|---|---|---|---|---|---|---|---|
-| gain at 1 GHz, pins to output | >= 32 | 38.81 | 38.63 | 33.22 | 44.51 | 37.84 | 33.22 | dB |
+| gain at 1 GHz, pins to output | >= 32 | 38.82 | 38.63 | 33.23 | 44.51 | 37.85 | 33.23 | dB |
 | -3 dB bandwidth | >= 5 | 5.95 | 5.03 | 7.05 | 5.45 | 6.91 | 5.03 | GHz |
 | peaking above the 1 GHz gain | <= 1 | 0.09 | 0.12 | 0.06 | 0.09 | 0.06 | 0.12 | dB |
 | group-delay variation, 100 MHz to 5 GHz | <= 12 | 7.12 | 9.33 | 9.14 | 10.12 | 6.24 | 10.12 | ps |
@@ -94,7 +94,7 @@ loop.
 | parameter | limit | worst | mean | standard deviation | unit |
 |---|---|---|---|---|---|
 | input-referred offset magnitude, 30 samples at tt | <= 1.5 | 0.58 | 0.19 | 0.14 | mV |
-| gain at 1 GHz over the same samples | | 37.94 to 39.57 | | | dB |
+| gain at 1 GHz over the same samples | | 37.95 to 39.57 | | | dB |
 
 Notes on the figures:
 - The input-referred noise is the output noise from .noise, integrated from 10 kHz to 7.5 GHz,
@@ -191,10 +191,9 @@ capacitance only; the sensitivity is computed from two of them.
 
 | figures | view | run |
 |---|---|---|
-| section 5 except noise, sensitivity and the loop; section 6 | extracted macro | `signoff run signoff/ruspeak.toml --only spec` on this tree (2026-12-25); the prbs, startup and trim benches' own printed figures are in its run folders |
-| section 5, offset-loop gain and phase margin | extracted macro | `signoff sim signoff/ruspeak.toml loop --corner C` at each corner |
-| section 5, noise; section 7, PRBS15 rows | extracted macro, and the model fitted on it | `make eyes` (bench eyes at each corner, build/eyes/CORNER.log) |
+| section 5 except noise and sensitivity; section 6 | extracted macro | `signoff run signoff/ruspeak.toml` in CI (`.ci/run` on a clean clone of commit 1ae9657); the prbs, startup, loop and trim benches' own printed figures are in its run folders |
+| section 5, noise; section 7, PRBS15 rows | extracted macro, and the model fitted on it | `make eyes` on commit eebddf6 (bench eyes at each corner, build/eyes/CORNER.log) |
 | sensitivity | derived from the noise and offset figures | the formula in section 5 |
 | section 3, input amplitude | extracted macro | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner (no row runs this bench in CI) |
-| section 7, other rows | model fitted on the extracted macro | the bench model in the spec run above; equal to the same rows of `make eyes` |
-| section 8 | as above | `make plots` (ac at each corner, eyes at tt); the layout plot from `make layout-plot` |
+| section 7, other rows | model fitted on the extracted macro | the bench model in the same CI run; within 0.02 points of bandwidth error of the same rows of `make eyes`, which ran before the stage runs' solver options last changed |
+| section 8 | as above | `make plots` on commit eebddf6 (ac at each corner, eyes at tt); the layout plots from `make layout-plot` |
