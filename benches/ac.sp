@@ -30,7 +30,7 @@ end
 let tail_drv_v = v(xdut.xr.xcore.xdrv_tail)
 print tail_min_v tail_drv_v
 
-* response, then exactly the band edges 100 MHz and 5 GHz
+* response, then exactly the mid-band point 10 MHz and the band edges 100 MHz and 5 GHz
 save v(outp) v(outn) v(inp) v(inn) v(sp) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0n) v(xdut.xr.xcore.s9p) v(xdut.xr.xcore.s9n)
 + v(xdut.xr.xcore.xchain_n1p) v(xdut.xr.xcore.xchain_n1n) v(xdut.xr.xcore.xchain_n2p) v(xdut.xr.xcore.xchain_n2n)
 + v(xdut.xr.xcore.xchain_n3p) v(xdut.xr.xcore.xchain_n3n) v(xdut.xr.xcore.xchain_n4p) v(xdut.xr.xcore.xchain_n4n)
@@ -39,14 +39,21 @@ save v(outp) v(outn) v(inp) v(inn) v(sp) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-foreach run 1 2
+foreach run 1 2 3
   if $run = 1
     ac dec 40 10 40e9
     set tag = main
-  else
+  end
+  if $run = 2
+    * the mid-band point, then the band edges appended to the same file
+    ac lin 1 10e6 10e6
+    set tag = edges
+  end
+  if $run = 3
     * three points: ngspice 45 stops `ac lin 2` after its first point
     ac lin 3 100e6 5e9
-    set tag = edges
+    set appendwrite
+    unset wr_vecnames
   end
   let vo = v(outp) - v(outn)
   let vi = v(inp) - v(inn)

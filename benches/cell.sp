@@ -116,7 +116,7 @@ foreach jv 45 58
       let tva = v(x2b.tail)
       echo "tailv_p_j{$jv}_r{$rv}_k{$kv} = $&tvp"
       echo "tailv_a_j{$jv}_r{$rv}_k{$kv} = $&tva"
-      ac dec 40 1e8 1e11
+      ac dec 40 1e7 1e11
       let hp = (v(o1p) - v(o1n))/(v(a1p) - v(a1n))
       let ha = (v(o2p) - v(o2n))/(v(a2p) - v(a2n))
       wrdata cell_p_{$jv}_{$rv}_{$kv}.txt hp ha

@@ -55,9 +55,9 @@ xdut inp inn outp outn l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n l
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-ac dec 100 1e8 1e11
+ac dec 100 1e6 1e11
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-meas ac gain_db find gain at=1e9
+meas ac gain_db find gain at=10e6
 let edge = gain_db - 3
 meas ac f3_hz when gain=edge fall=1
 let bw_ghz = f3_hz / 1e9

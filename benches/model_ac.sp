@@ -14,14 +14,21 @@ xmodel inp inn outp outn ruspeak_model
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-foreach run 1 2
+foreach run 1 2 3
   if $run = 1
     ac dec 40 10e6 40e9
     set tag = main
-  else
+  end
+  if $run = 2
+    * the mid-band point, then the band edges appended to the same file
+    ac lin 1 10e6 10e6
+    set tag = edges
+  end
+  if $run = 3
     * three points: ngspice 45 stops `ac lin 2` after its first point
     ac lin 3 100e6 5e9
-    set tag = edges
+    set appendwrite
+    unset wr_vecnames
   end
   let vo = v(outp) - v(outn)
   let vi = v(inp) - v(inn)

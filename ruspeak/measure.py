@@ -5,16 +5,19 @@
 
 Each function takes the frequency array f (Hz, rising) and complex responses, returns one float,
 and raises ValueError when the figure cannot be measured (band not covered, no crossing).
-Gain, bandwidth and peaking are relative to the response at F_REF = 1 GHz, interpolated in dB
-against log f; the -3 dB points are the half-power points, 1/sqrt(2) of |h(1 GHz)|.
+Gain and peaking are relative to the response at F_REF = 1 GHz, the -3 dB points to the mid-band
+gain at F_MID = 10 MHz, above the offset loop's corner and below the roll-off; both are
+interpolated in dB against log f. The -3 dB points are the half-power points, 1/sqrt(2) of
+|h(10 MHz)|.
 """
 import numpy as np
 import skrf
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-F_REF = 1e9
-DB3 = 10 * np.log10(2)         # "-3 dB" is half power: |h| = |h(1 GHz)| / sqrt(2), 3.0103 dB
+F_REF = 1e9                    # gain and peaking
+F_MID = 10e6                   # mid-band gain, both -3 dB points
+DB3 = 10 * np.log10(2)         # "-3 dB" is half power: |h| = |h(10 MHz)| / sqrt(2), 3.0103 dB
 BAND_PEAK = (100e6, 20e9)      # peaking band
 BAND_GD = (100e6, 5e9)         # group-delay variation band
 BAND_S11 = (100e6, 5e9)        # input match band
@@ -55,26 +58,26 @@ def _db(h):
     return 20 * np.log10(np.abs(h))
 
 
-def _ref_db(f, h):
-    _covers(f, F_REF, F_REF)
-    return float(np.interp(np.log10(F_REF), np.log10(f), _db(h)))
+def _ref_db(f, h, f_ref=F_REF):
+    _covers(f, f_ref, f_ref)
+    return float(np.interp(np.log10(f_ref), np.log10(f), _db(h)))
 
 
 def _crossing(f, h, downwards):
-    """f where 20 log10 |h| first falls DB3 below its 1 GHz value, searching up (downwards=False)
-    or down (downwards=True) from 1 GHz. The bracketing samples come from the sweep; the root
+    """f where 20 log10 |h| first falls DB3 below its 10 MHz value, searching up (downwards=False)
+    or down (downwards=True) from 10 MHz. The bracketing samples come from the sweep; the root
     between them is found on a cubic spline of dB against log f (brentq)."""
     x, db = np.log10(f), _db(h)
-    rel = db - _ref_db(f, h)
-    side = np.nonzero(f < F_REF)[0][::-1] if downwards else np.nonzero(f > F_REF)[0]
+    rel = db - _ref_db(f, h, F_MID)
+    side = np.nonzero(f < F_MID)[0][::-1] if downwards else np.nonzero(f > F_MID)[0]
     hit = [i for i in side if rel[i] <= -DB3]
     if not hit:
-        raise ValueError(f"no -3 dB crossing {'below' if downwards else 'above'} 1 GHz in the sweep")
+        raise ValueError(f"no -3 dB crossing {'below' if downwards else 'above'} 10 MHz in the sweep")
     i = hit[0]
-    j = i + 1 if downwards else i - 1                # the sample before it, on the 1 GHz side
-    if (downwards and f[j] > F_REF) or (not downwards and f[j] < F_REF):
-        j = None                                     # bracket from 1 GHz itself
-    x0 = np.log10(F_REF) if j is None else x[j]
+    j = i + 1 if downwards else i - 1                # the sample before it, on the 10 MHz side
+    if (downwards and f[j] > F_MID) or (not downwards and f[j] < F_MID):
+        j = None                                     # bracket from 10 MHz itself
+    x0 = np.log10(F_MID) if j is None else x[j]
     spline = CubicSpline(x, rel)
     return 10 ** brentq(lambda u: spline(u) + DB3, *sorted((x0, x[i])), xtol=1e-12)
 
@@ -86,13 +89,13 @@ def gain_db(f, h):
 
 
 def bw_ghz(f, h):
-    """Upper -3 dB frequency (GHz) relative to |h(1 GHz)|: the first crossing above 1 GHz."""
+    """Upper -3 dB frequency (GHz) relative to |h(10 MHz)|: the first crossing above 10 MHz."""
     f, h = _check(f, h)
     return _crossing(f, h, downwards=False) / 1e9
 
 
 def fl_khz(f, h):
-    """Lower -3 dB frequency (kHz) relative to |h(1 GHz)|: the first crossing going down from 1 GHz."""
+    """Lower -3 dB frequency (kHz) relative to |h(10 MHz)|: the first crossing going down from 10 MHz."""
     f, h = _check(f, h)
     return _crossing(f, h, downwards=True) / 1e3
 

@@ -242,7 +242,7 @@ def _insert_control(path, lines):
         fh.write(text.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n", 1))
 
 
-def _joined(folder, stem, column, edges=post.AC_EDGES):
+def _joined(folder, stem, column, edges=post.MID_EDGES):
     """(f, column) of STEM_main.txt with the exact points of STEM_edges.txt in their place."""
     d = post.with_edges(folder, ["frequency", column], [], stem=stem, edges=edges)
     return d["frequency"], d[column]

@@ -31,13 +31,14 @@ def _columns(path, names, complex_names=()):
 
 # exact points that each bench's second sweep must hold
 AC_EDGES    = (100e6, 5e9)          # the group-delay and input-match band
+MID_EDGES   = (10e6,) + AC_EDGES    # and the mid-band gain of the -3 dB points
 NOISE_EDGES = (1e9, 7.5e9)          # the gain reference and the noise band's top
 
 
 def with_edges(folder, names, complex_names, stem="ac", edges=AC_EDGES):
     """The main sweep (STEM_main.txt) with the points of STEM_edges.txt put in its place, so that
-    the band edges are simulated points and not interpolated ones. Each of edges must be a point
-    of STEM_edges.txt: ngspice 45's `ac lin 2` stops after its first point."""
+    the band edges and the mid-band point are simulated points and not interpolated ones. Each of
+    edges must be a point of STEM_edges.txt: ngspice 45's `ac lin 2` stops after its first point."""
     main = _columns(os.path.join(folder, f"{stem}_main.txt"), names, complex_names)
     edge = _columns(os.path.join(folder, f"{stem}_edges.txt"), names, complex_names)
     if set(main) != set(edge):
@@ -52,7 +53,7 @@ def with_edges(folder, names, complex_names, stem="ac", edges=AC_EDGES):
 
 
 def _ac(folder):
-    d = with_edges(folder, ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"])
+    d = with_edges(folder, ["frequency", "vo", "vi", "ii"], ["vo", "vi", "ii"], edges=MID_EDGES)
     f, h = d["frequency"], d["vo"] / d["vi"]
     figs = [("gain_db", lambda: measure.gain_db(f, h)),
             ("bw_ghz", lambda: measure.bw_ghz(f, h)),

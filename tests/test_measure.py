@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from ruspeak import measure
 
 GHZ = 1e9
+MID = 10e6                      # mid-band gain of the -3 dB points
 
 
 def sweep(per_dec=20, lo=10.0, hi=40e9):
@@ -34,8 +35,8 @@ def bandpass(f, f0, q):
 
 
 def exact_3db(hf, lo, hi):
-    """The analytic f in lo..hi where |hf(f)| is |hf(1 GHz)| / sqrt(2) (one crossing there)."""
-    ref = abs(hf(np.array([GHZ]))[0])
+    """The analytic f in lo..hi where |hf(f)| is |hf(10 MHz)| / sqrt(2) (one crossing there)."""
+    ref = abs(hf(np.array([MID]))[0])
     g = lambda u: abs(hf(np.array([10 ** u]))[0]) / ref - 1 / np.sqrt(2)
     return 10 ** brentq(g, np.log10(lo), np.log10(hi), xtol=1e-14)
 
@@ -53,10 +54,22 @@ def test_gain_single_pole():
 
 @pytest.mark.parametrize("fp", [5 * GHZ, 7 * GHZ, 12 * GHZ])
 def test_bw_single_pole(fp):
-    # half power relative to |h(1 GHz)|: (1 + (1/fp)^2) / (1 + (f/fp)^2) = 1/2
+    # half power relative to |h(10 MHz)|: (1 + (10 MHz/fp)^2) / (1 + (f/fp)^2) = 1/2
     f = sweep()
-    expect = np.sqrt(fp**2 + 2 * GHZ**2) / GHZ
-    assert measure.bw_ghz(f, 40 * pole(f, fp)) == pytest.approx(expect, rel=1e-4)
+    expect = np.sqrt(fp**2 + 2 * MID**2) / GHZ
+    assert measure.bw_ghz(f, 40 * pole(f, fp)) == pytest.approx(expect, rel=1e-6)
+
+
+def test_bw_from_mid_band_not_1ghz():
+    # loss in dB growing as f^2, 3.0103 dB at 5 GHz: 5.00 GHz from the 10 MHz gain, where the
+    # 1 GHz gain, already 0.12 dB down, would give 5.10 GHz
+    loss_db = lambda x: measure.DB3 * (x / (5 * GHZ)) ** 2
+    f = sweep()
+    h = 40 * 10 ** (-loss_db(f) / 20) * np.exp(-1j * f / (20 * GHZ))
+    from_1ghz = 5 * np.sqrt(1 + (GHZ / (5 * GHZ)) ** 2)
+    assert from_1ghz == pytest.approx(5.099, abs=1e-3)
+    assert measure.bw_ghz(f, h) == pytest.approx(5 * np.sqrt(1 + (MID / (5 * GHZ)) ** 2), rel=1e-5)
+    assert measure.bw_ghz(f, h) == pytest.approx(5.000, abs=1e-3)
 
 
 def test_bw_takes_first_crossing():
@@ -64,9 +77,9 @@ def test_bw_takes_first_crossing():
     f = sweep()
     s = 1j * f / (3 * GHZ)
     hf = lambda x: (1 + (1j * x / 3e9) / 20 - (x / 3e9) ** 2) / (1 + (1j * x / 3e9) / 0.5 - (x / 3e9) ** 2) * pole(x, 10 * GHZ)
-    assert 20 * np.log10(abs(hf(np.array([3e9]))[0] / hf(np.array([GHZ]))[0])) < -25
-    first = exact_3db(hf, GHZ, 3 * GHZ)
-    assert first == pytest.approx(1.57e9, rel=1e-2)
+    assert 20 * np.log10(abs(hf(np.array([3e9]))[0] / hf(np.array([MID]))[0])) < -25
+    first = exact_3db(hf, 100e6, 3 * GHZ)
+    assert first == pytest.approx(1.23e9, rel=1e-2)
     assert measure.bw_ghz(f, hf(f)) == pytest.approx(first / GHZ, rel=1e-3)
 
 
@@ -77,23 +90,25 @@ def test_bw_none_raises():
 
 
 def test_fl_highpass():
+    # relative to 10 MHz, where a 1 MHz high-pass gives 10 / sqrt(101): |HP|^2 = 0.5 * 100/101 at
+    # f = fL sqrt(50/51), 990.1 kHz (1000.0 kHz from 1 GHz)
     f = sweep()
-    assert measure.fl_khz(f, highpass(f, 1e6)) == pytest.approx(1000, rel=1e-3)
+    assert measure.fl_khz(f, highpass(f, 1e6)) == pytest.approx(1000 * np.sqrt(50 / 51), rel=1e-5)
     assert measure.fl_khz(f, highpass(f, 2e3)) == pytest.approx(2, rel=1e-3)
-    # relative to 1 GHz, which a 7 GHz pole lowers to sqrt(49/50): a little below 1 MHz
+    # a 7 GHz pole leaves 10 MHz unchanged to 1e-6
     hf = lambda x: highpass(x, 1e6) * pole(x, 7 * GHZ)
     expect = exact_3db(hf, 1e5, 1e7) / 1e3
-    assert expect == pytest.approx(1000 * np.sqrt(0.49 / 0.51), abs=0.01)   # |HP|^2 = 0.5 * 49/50
-    assert measure.fl_khz(f, hf(f)) == pytest.approx(expect, rel=1e-3)
+    assert expect == pytest.approx(1000 * np.sqrt(50 / 51), abs=0.01)
+    assert measure.fl_khz(f, hf(f)) == pytest.approx(expect, rel=1e-4)
 
 
-def test_fl_takes_highest_crossing_below_1ghz():
-    # a high-pass at 100 kHz after a shelf: |h| steps down 10x below 10 MHz, the -3 dB point is the
-    # upper edge of that shelf (near 10 MHz), not the high-pass corner
+def test_fl_takes_highest_crossing_below_mid_band():
+    # a high-pass at 100 Hz after a shelf: |h| steps down 10x below 10 kHz, the -3 dB point is the
+    # upper edge of that shelf (near 100 kHz), not the high-pass corner
     f = sweep()
-    hf = lambda x: highpass(x, 1e5) * (1 + 1j * x / 1e6) / (1 + 1j * x / 1e7) / 10   # 0.1 below 1 MHz
-    expect = exact_3db(hf, 2e6, 1e9) / 1e3
-    assert 5e3 < expect < 20e3
+    hf = lambda x: highpass(x, 1e2) * (1 + 1j * x / 1e4) / (1 + 1j * x / 1e5) / 10   # 0.1 below 10 kHz
+    expect = exact_3db(hf, 2e4, MID) / 1e3
+    assert 50 < expect < 200
     assert measure.fl_khz(f, hf(f)) == pytest.approx(expect, rel=1e-3)
 
 
@@ -216,7 +231,8 @@ def test_garbled_inputs_raise(fn):
     h = pole(f, 7 * GHZ) * highpass(f, 1e6)
     bad = h.copy()
     bad[100] = np.nan
-    for args in [(f[:-1], h), (f, bad), (f[::-1], h[::-1]), (f[f < 5e8], h[f < 5e8]), (f[:1], h[:1])]:
+    mid = (f > 20e6) & (f < 5e8)                     # neither 10 MHz nor 1 GHz
+    for args in [(f[:-1], h), (f, bad), (f[::-1], h[::-1]), (f[mid], h[mid]), (f[:1], h[:1])]:
         with pytest.raises(ValueError):
             fn(*args)
 

@@ -61,8 +61,8 @@ def test_single_pole_bandwidth_and_delay():
     h = 1 / (1 + 1j * f / fp)
     tau = measure.group_delay(f, h)
     assert tau[0] * 1e12 == pytest.approx(1e12 / (2 * np.pi * fp), rel=1e-3)     # 22.74 ps
-    # relative to 1 GHz the measure reads sqrt(fp^2 + 2 (1 GHz)^2); from DC it is fp
-    assert measure.bw_ghz(f, h) == pytest.approx(np.sqrt(49 + 2), rel=1e-4)
+    # relative to 10 MHz the measure reads sqrt(fp^2 + 2 (10 MHz)^2); from DC it is fp
+    assert measure.bw_ghz(f, h) == pytest.approx(np.sqrt(49 + 2e-4), rel=1e-5)
 
 
 def test_highpass_delay_and_corner():
@@ -75,7 +75,7 @@ def test_highpass_delay_and_corner():
     assert tau[i] * 1e12 == pytest.approx(fl / (2 * np.pi * f[i] ** 2) * 1e12, rel=1e-3)
     assert fl / (2 * np.pi * 1e8**2) * 1e12 == pytest.approx(16, abs=0.1)
     assert measure.gd_var_ps(f, h) == pytest.approx(15.9, abs=0.1)
-    assert measure.fl_khz(f, h) == pytest.approx(1000, rel=1e-3)
+    assert measure.fl_khz(f, h) == pytest.approx(1000 * np.sqrt(50 / 51), rel=1e-4)   # from 10 MHz
 
 
 def test_stage_delay_variation_in_ps():

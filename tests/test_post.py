@@ -51,7 +51,7 @@ def write_ac(folder, garble=False):
     cols = [("vo", vi * chain(f)), ("vi", vi), ("ii", vi / zin(f)),
             ("n1", vi * 3 * pole(f, 20e9)), ("n2", vi * 9 * pole(f, 20e9) * pole(f, 15e9))]
     write_table(folder / "ac_main.txt", ("frequency", f), cols)
-    fe = np.array([100e6, 5e9])
+    fe = np.array([10e6, 100e6, 5e9])
     vie = 0.5 * zin(fe) / (zin(fe) + 100)
     write_table(folder / "ac_edges.txt", ("frequency", fe),
                 [("vo", vie * chain(fe)), ("vi", vie), ("ii", vie / zin(fe)),
@@ -63,7 +63,7 @@ def write_ac(folder, garble=False):
 
 
 def half_power(hf, lo, hi):
-    ref = abs(hf(1e9))
+    ref = abs(hf(10e6))
     return 10 ** brentq(lambda u: abs(hf(10**u)) / ref - 2**-0.5, np.log10(lo), np.log10(hi))
 
 
@@ -80,7 +80,7 @@ def test_ac(tmp_path):
     assert figs["fl_khz"] == pytest.approx(half_power(chain, 1e5, 1e8) / 1e3, rel=1e-3)
     s11 = 20 * np.log10(abs((zin(5e9) - 100) / (zin(5e9) + 100)))
     assert figs["s11_db"] == pytest.approx(s11, abs=0.01)
-    assert figs["bw_n1_ghz"] == pytest.approx(np.sqrt(400 + 2), rel=1e-3)
+    assert figs["bw_n1_ghz"] == pytest.approx(np.sqrt(400 + 2e-4), rel=1e-4)
     assert figs["bw_n2_ghz"] == pytest.approx(half_power(lambda u: pole(u, 20e9) * pole(u, 15e9), 2e9, 3e10) / 1e9, rel=1e-3)
     assert 5 < figs["gd_var_ps"] < 40
     assert (tmp_path / "ac.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -102,14 +102,14 @@ def test_ac_garbled_fails(tmp_path):
 def test_ac_edges_are_simulated_points(tmp_path):
     from ruspeak.post import with_edges
     write_ac(tmp_path)
-    fe = np.array([100e6, 5e9])
-    marked = [("vo", np.array([7 + 0j, 9 + 0j])), ("vi", fe + 0j), ("ii", fe + 0j),
+    fe = np.array([10e6, 100e6, 5e9])
+    marked = [("vo", np.array([5 + 0j, 7 + 0j, 9 + 0j])), ("vi", fe + 0j), ("ii", fe + 0j),
               ("n1", fe + 0j), ("n2", fe + 0j)]
     write_table(tmp_path / "ac_edges.txt", ("frequency", fe), marked)
-    d = with_edges(str(tmp_path), ["frequency", "vo"], ["vo"])
+    d = with_edges(str(tmp_path), ["frequency", "vo"], ["vo"], edges=(10e6, 100e6, 5e9))
     assert np.all(np.diff(d["frequency"]) > 0)
     at = {f: v for f, v in zip(d["frequency"], d["vo"])}
-    assert at[100e6] == 7 and at[5e9] == 9          # 100 MHz replaced the main sweep's own point
+    assert at[10e6] == 5 and at[100e6] == 7 and at[5e9] == 9    # in place of the main sweep's own points
     (tmp_path / "ac_edges.txt").unlink()
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and figs == {} and "ac_edges.txt" in err
@@ -117,11 +117,20 @@ def test_ac_edges_are_simulated_points(tmp_path):
 
 def test_ac_edges_without_5ghz_fail(tmp_path):
     write_ac(tmp_path)
-    fe = np.array([100e6])
+    fe = np.array([10e6, 100e6])
     write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
                 [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j), ("n1", fe + 0j), ("n2", fe + 0j)])
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and figs == {} and "no simulated point at 5e+09 Hz" in err
+
+
+def test_ac_edges_without_10mhz_fail(tmp_path):
+    write_ac(tmp_path)
+    fe = np.array([100e6, 5e9])
+    write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
+                [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j), ("n1", fe + 0j), ("n2", fe + 0j)])
+    code, figs, err = post("ac", "--dir", str(tmp_path))
+    assert code != 0 and figs == {} and "no simulated point at 1e+07 Hz" in err
 
 
 def test_ac_edges_with_other_columns_fail(tmp_path):
@@ -145,7 +154,7 @@ def test_no_folder_fails():
 
 def write_plain(folder, f, make):
     write_table(folder / "ac_main.txt", ("frequency", f), make(f))
-    fe = np.array([100e6, 5e9])
+    fe = np.array([10e6, 100e6, 5e9])
     write_table(folder / "ac_edges.txt", ("frequency", fe), make(fe))
 
 
@@ -156,7 +165,7 @@ def test_ac_unmeasurable_figure_not_printed(tmp_path):
                                         ("ii", np.full(len(f), 0.5 / 100.5 + 0j))])
     code, figs, err = post("ac", "--dir", str(tmp_path))
     assert code != 0 and "fl_khz" not in figs and "fl_khz" in err
-    assert figs["bw_ghz"] == pytest.approx(np.sqrt(49 + 2), rel=1e-3)
+    assert figs["bw_ghz"] == pytest.approx(np.sqrt(49 + 2e-4), rel=1e-4)
 
 
 def test_ac_real_vo_fails(tmp_path):
