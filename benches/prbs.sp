@@ -16,9 +16,10 @@ rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
 * The extracted macro holds metal islands joined to the circuit by capacitance alone: rshunt
-* gives each a 1 Tohm path, without which gmin and source stepping both fail at ss_cold. KLU
-* halves the run against Sparse with the same figures, and gear avoids the timestep stalls.
-.option method=gear reltol=5e-4 klu rshunt=1e12
+* gives each a 10 Gohm path and the operating point goes to source stepping at once, as in the
+* ac bench (with 1 Tohm and gmin stepping it failed at ss_cold). KLU halves the run against
+* Sparse with the same figures, and gear avoids the timestep stalls.
+.option method=gear reltol=5e-4 klu rshunt=1e10 gminsteps=0
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vdd) i(vdd) v(xdut.xr.xcore.xofc_fp) v(xdut.xr.xcore.xofc_fn) v(xdut.xr.xcore.xdrv_tail)
 * A 5 ps step limit, a sixth of an edge: against 1 ps it moved the swing by 0.06 % and the

@@ -28,11 +28,11 @@ xl2n vdd l2n coil l=1.679n
 xdut inp inn outp outn lp ln ib vdd 0 term_in
 
 * load: gain cell 1, itself loaded by a like cell 2
-* Cell 2's outputs carry 27 fF a side, a cell's own input capacitance from 1 to 5 GHz.
-xg1 outp outn n1p n1n l1p l1n ib1 vdd 0 gain_cell wp=17.8u ngp=8 rl=5.12u ngt=16 cns=2.62u wf=1.24u wft=11.2u
-xg2 n1p n1n n2p n2n l2p l2n ib2 vdd 0 gain_cell wp=17.8u ngp=8 rl=5.12u ngt=16 cns=2.62u wf=1.24u wft=11.2u
-c2p n2p 0 27f
-c2n n2n 0 27f
+* Cell 2's outputs carry 28 fF a side, a cell's own input capacitance from 1 to 5 GHz.
+xg1 outp outn n1p n1n l1p l1n ib1 vdd 0 gain_cell wp=17.8u ngp=8 rl=5.12u ngt=16 cns=2.00u wf=1.24u wft=11.2u
+xg2 n1p n1n n2p n2n l2p l2n ib2 vdd 0 gain_cell wp=17.8u ngp=8 rl=5.12u ngt=16 cns=2.03u wf=1.24u wft=11.2u
+c2p n2p 0 28f
+c2n n2n 0 28f
 
 .control
 save v(inp) v(inn) v(sp)

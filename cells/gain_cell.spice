@@ -31,6 +31,6 @@ xr1 ib inp rs vss sg13_lv_nmos w={wr} l=0.13u ng=1        ; 1.35 wp 100 uA / I: 
 xr2 ib inn rs vss sg13_lv_nmos w={wr} l=0.13u ng=1
 
 * Miller neutralisation
-xcnp inp outp cap_cmim w={cns} l={cns}    ; 0.58 fF per um of pair width, about 1.2 Cgd: set against group delay
+xcnp inp outp cap_cmim w={cns} l={cns}    ; sized per cell in gain_chain
 xcnn inn outn cap_cmim w={cns} l={cns}
 .ends gain_cell

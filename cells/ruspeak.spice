@@ -5,8 +5,8 @@
 * peaking coils
 * Global parameters, so that the coil bench reads the values in use. Each is sized for
 * m = (R + Rcoil)^2 C / L = 3.1 on its node's whole C at tt, extracted macro (benches/coils.sp).
-.param lcoil0=0.565n lcoil1=1.712n lcoil2=1.711n lcoil3=1.756n lcoil4=1.756n
-+      lcoil5=1.273n lcoil6=0.909n lcoil7=0.688n lcoil8=0.415n lcoil9=0.670n
+.param lcoil0=0.567n lcoil1=1.631n lcoil2=1.633n lcoil3=1.663n lcoil4=1.670n
++      lcoil5=1.201n lcoil6=0.887n lcoil7=0.728n lcoil8=0.481n lcoil9=0.716n
 
 * The loop bench breaks the offset loop between the sense taps' far ends (sop, son) and the
 * filter's input (sip, sin); ruspeak below joins them.

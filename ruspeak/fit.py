@@ -3,9 +3,13 @@
 # ==============================================================================
 """Stage parameters of the behavioural model from the transistor chain's stage runs.
 
-A stage is model/ruspeak_stage.va: u = vlim tanh(a0 x / vlim) into a shunt-peaked node and a
-second pole, H(s) = a0 (1 + s/wz) / ((1 + s/wp + s^2 / (wp wz)) (1 + s/wp2)). Every function raises ValueError when it
-cannot fit (too few points, NaN, no limiting, a fit that misses its data).
+A stage is model/ruspeak_stage.va: u = vlim tanh(a0 x / vlim) into a shunt-peaked node, a
+second pole and a second-order section that is flat far from w3,
+    H(s) = a0 (1 + s/wz) / ((1 + s/wp + s^2/(wp wz)) (1 + s/wp2)) R(s)
+    R(s) = (1 + s/(q3z w3) + s^2/w3^2) / (1 + s/(q3p w3) + s^2/w3^2)
+R(s) holds what the next cell's feedback pair and neutralising caps do to a node ratio: a bump
+(q3p > q3z) or a dip near w3. Every function raises ValueError when it cannot fit (too few points,
+NaN, no limiting, a fit that misses its data).
 """
 import numpy as np
 from scipy.optimize import brentq, least_squares
@@ -13,16 +17,19 @@ from scipy.optimize import brentq, least_squares
 BAND_AC = (100e6, 10e9)        # the AC shape is fitted here, twice the 5 GHz row
 R_SOURCE = 50.0                # source resistance a side
 MAX_AC_ERROR = 0.10            # beyond this |fit / data - 1| in BAND_AC the shape is no stage's
+SECTION_F = (1e9, BAND_AC[1])  # w3 / 2 pi stays where the data shows what the section does
+SECTION_Q = (0.3, 3.0)         # q3p and q3z: no sharp resonance beyond the data
 MAX_DC_ERROR = 0.25            # largest |fit - y| over vlim accepted on the transfer
 FLAT_SHARE = 0.2               # end of the DC sweep where the transfer must be flat
 FLAT_SLOPE = 0.1               # flat: slope below this share of a0
 
 
-def stage_h(f, a0, fp, fz, fp2=np.inf):
+def stage_h(f, a0, fp, fz, fp2=np.inf, f3=1e10, q3p=1.0, q3z=1.0):
     """Small-signal response of a model stage at f (Hz)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    wp, wz, wp2 = 2 * np.pi * fp, 2 * np.pi * fz, 2 * np.pi * fp2
-    return a0 * (1 + s / wz) / ((1 + s / wp + s ** 2 / (wp * wz)) * (1 + s / wp2))
+    wp, wz, wp2, w3 = 2 * np.pi * fp, 2 * np.pi * fz, 2 * np.pi * fp2, 2 * np.pi * f3
+    section = (1 + s / (q3z * w3) + (s / w3) ** 2) / (1 + s / (q3p * w3) + (s / w3) ** 2)
+    return a0 * (1 + s / wz) / ((1 + s / wp + s ** 2 / (wp * wz)) * (1 + s / wp2)) * section
 
 
 def input_h(f, rin, cin, rcin, rs=R_SOURCE):
@@ -60,29 +67,37 @@ def _in_band(f, h, band):
 
 
 def fit_stage_ac(f, h, band=BAND_AC):
-    """(a0, fp, fz, fp2, error): the stage shape that best fits h in band, the log of magnitude
-    and the phase weighted equally at every point; error is the largest |fit / h - 1| there."""
+    """(shape, error): the stage shape that best fits h in band, as the keyword arguments of
+    stage_h (a0, fp, fz, fp2, f3, q3p, q3z), the log of magnitude and the phase weighted equally
+    at every point; error is the largest |fit / h - 1| there."""
     f, h = _in_band(f, h, band)
     a_start = float(np.real(h[0]))
     if a_start == 0:
         raise ValueError("no gain at the band's lower edge")
+    names = ("fp", "fz", "fp2", "f3", "q3p", "q3z")
+
+    def shape(p):
+        return dict(a0=a_start * p[0], **dict(zip(names, 10 ** np.asarray(p[1:]))))
 
     def residual(p):
-        e = stage_h(f, a_start * p[0], 10 ** p[1], 10 ** p[2], 10 ** p[3]) / h
+        e = stage_h(f, **shape(p)) / h
         return np.concatenate([np.log(np.abs(e)), np.angle(e)])
 
+    lq, hq = np.log10(SECTION_Q)
+    lower = [0.2, 8.0, 8.0, 9.0, np.log10(SECTION_F[0]), lq, lq]
+    upper = [5.0, 12.5, 13.0, 13.0, np.log10(SECTION_F[1]), hq, hq]
     best = None
     for fp0, fz0 in ((5e9, 15e9), (10e9, 30e9), (20e9, 60e9)):
-        r = least_squares(residual, [1.0, np.log10(fp0), np.log10(fz0), 11.0],
-                          bounds=([0.2, 8.0, 8.0, 9.0], [5.0, 12.5, 13.0, 13.0]))
-        if best is None or r.cost < best.cost:
-            best = r
-    a0 = a_start * best.x[0]
-    fp, fz, fp2 = (10 ** v for v in best.x[1:])
-    error = float(np.max(np.abs(stage_h(f, a0, fp, fz, fp2) / h - 1)))
+        for f30 in (3e9, 6e9, 9e9):
+            r = least_squares(residual, [1.0, np.log10(fp0), np.log10(fz0), 11.0, np.log10(f30), 0.0, 0.0],
+                              bounds=(lower, upper))
+            if best is None or r.cost < best.cost:
+                best = r
+    fitted = shape(best.x)
+    error = float(np.max(np.abs(stage_h(f, **fitted) / h - 1)))
     if error > MAX_AC_ERROR:
         raise ValueError(f"stage shape misses the data by {error:.1%} in the band")
-    return a0, fp, fz, fp2, error
+    return {k: float(v) for k, v in fitted.items()}, error
 
 
 def fit_limit(x, y, a0):
@@ -152,6 +167,7 @@ def model_cards(stages):
     lines = []
     for k, p in enumerate(stages):
         words = " ".join(f"{name}={p[name]:.6g}" for name in
-                         ("a0", "vlim", "fp", "fz", "fp2", "vcmi", "vcmo", "rin", "cin", "rcin") if name in p)
+                         ("a0", "vlim", "fp", "fz", "fp2", "f3", "q3p", "q3z", "vcmi", "vcmo", "rin", "cin", "rcin")
+                         if name in p)
         lines.append(f".model stage{k} ruspeak_stage {words}")
     return lines

@@ -90,7 +90,8 @@ def fit_stages(folder):
     stages, report = [], [f"input rin={rin:.4g} cin={cin:.4g} rcin={rcin:.4g} err={in_err:.2%}"]
     worst = in_err
     for k in range(STAGES):
-        a0, fp, fz, fp2, ac_err = fit.fit_stage_ac(f, nodes[k + 1] / nodes[k])
+        shape, ac_err = fit.fit_stage_ac(f, nodes[k + 1] / nodes[k])
+        a0 = shape["a0"]
         worst = max(worst, ac_err)
         x = np.concatenate([d[k] for d in dc_nodes])
         y = np.concatenate([d[k + 1] for d in dc_nodes])
@@ -98,13 +99,14 @@ def fit_stages(folder):
         if abs(a0_dc / a0 - 1) > fit.MAX_AC_ERROR:
             raise ValueError(f"stage{k}: DC gain {a0_dc:.4g} and AC gain {a0:.4g} disagree")
         vlim, flat, dc_err = fit.fit_limit(x, y, a0)
-        p = {"a0": a0, "vlim": vlim, "fp": fp, "fz": fz, "fp2": fp2,
-             "vcmi": float(cm[f"c{k}"][0]), "vcmo": float(cm[f"c{k + 1}"][0])}
+        p = dict(shape, vlim=vlim, vcmi=float(cm[f"c{k}"][0]), vcmo=float(cm[f"c{k + 1}"][0]))
         if k == 0:
             p.update(rin=rin, cin=cin, rcin=rcin)
         stages.append(p)
-        report.append(f"stage{k} a0={a0:.4g} (dc {a0_dc:.4g}) vlim={vlim:.4g} fp={fp:.4g} fz={fz:.4g} fp2={fp2:.4g} "
-                      f"m={fz / fp:.3g} ac_err={ac_err:.2%} dc_err={dc_err:.2%} "
+        report.append(f"stage{k} a0={a0:.4g} (dc {a0_dc:.4g}) vlim={vlim:.4g} fp={shape['fp']:.4g} "
+                      f"fz={shape['fz']:.4g} fp2={shape['fp2']:.4g} f3={shape['f3']:.4g} "
+                      f"q3p={shape['q3p']:.3g} q3z={shape['q3z']:.3g} m={shape['fz'] / shape['fp']:.3g} "
+                      f"ac_err={ac_err:.2%} dc_err={dc_err:.2%} "
                       f"{'flat' if flat else 'still rising'} at the last point")
     return stages, report, worst
 

@@ -11,6 +11,7 @@ from ruspeak import fit, wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE = dict(a0=1.6, vlim=0.3, fp=8e9, fz=24.8e9, fp2=30e9)
+SECTION = dict(f3=7e9, q3p=1.2, q3z=0.7)
 TERM = dict(rin=50.0, cin=200e-15, rcin=25.0)
 
 
@@ -60,6 +61,14 @@ def test_ac_is_the_closed_form(osdi, tmp_path):
     f = d["frequency"]
     assert np.allclose(d["vo"] / d["vi"], fit.stage_h(f, 1.6, 8e9, 24.8e9, 30e9), rtol=1e-4)
     assert np.allclose(d["vi"], fit.input_h(f, 50.0, 200e-15, 25.0), rtol=1e-4)
+
+
+def test_ac_with_section_is_the_closed_form(osdi, tmp_path):
+    d = simulate(tmp_path, osdi, card(**STAGE, **SECTION), "ac dec 20 1e8 4e10", "vi vo")
+    f = d["frequency"]
+    h = fit.stage_h(f, 1.6, 8e9, 24.8e9, 30e9, **SECTION)
+    assert np.allclose(d["vo"] / d["vi"], h, rtol=1e-4)
+    assert np.max(np.abs(h / fit.stage_h(f, 1.6, 8e9, 24.8e9, 30e9))) > 1.6       # the section is there
 
 
 def test_dc_is_the_tanh(osdi, tmp_path):
