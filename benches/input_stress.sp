@@ -14,7 +14,9 @@ rsp sp inp 50
 rsn sn inn 50
 xdut inp inn outp outn iref pd trim0 trim1 trim2 vdd 0 ruspeak
 
-.option method=gear reltol=5e-4
+* As in the ac bench: rshunt for the extraction's capacitive islands and source stepping at once.
+* Without them the operating point at ss_cold fails on a singular matrix.
+.option method=gear reltol=5e-4 klu rshunt=1e10 gminsteps=0
 .control
 save v(inp) v(inn) v(vdd) v(xdut.xr.xcore.xin_tail) v(xdut.xr.xcore.n0p) v(xdut.xr.xcore.n0n)
 dc vdm 0 4 0.02
