@@ -235,6 +235,11 @@ The table lists every finding with its failing case, severity, what was done and
      - Blocks CI
      - Open: loss of signal is not built yet (signoff/pending).
      - None yet.
+   * - F1
+     - Bandwidth referred to the 1 GHz gain, 0.14 dB down the roll-off: ss_hot 4.93 GHz, not 5.03.
+     - Blocks bandwidth
+     - Referred to 10 MHz; neutralising caps sized per cell: 5.23 GHz.
+     - tests/test_measure.py; ``ac`` at every corner, macro.
 
 2. Later work
 -------------

@@ -8,8 +8,8 @@ m = (R + Rcoil)^2 C / L = 3.1, the maximally flat group-delay value, on the whol
 every peaked node.
 
 Every analog block is drawn and placed in one macro, ruspeak_core, and every row of the
-specification is met at the five corners on the extracted macro. Two own bandwidth targets above
-the 5 GHz row stay unmet after three recorded attempts each (section 4, signoff/pending). The
+specification is met at the five corners on the extracted macro. One own bandwidth target above
+the 5 GHz row (5.6 GHz) stays unmet after three recorded attempts (section 4, signoff/pending). The
 datasheet is doc/datasheet.md; the Verilog-A model is model/.
 
 ## 1. Block diagram
@@ -51,8 +51,12 @@ each. A feedback pair of 7 % of the main pair pulls current from the in-phase in
 gain rises with the open-loop gain, so the cold and high-resistor corners turn their surplus gain
 into bandwidth: on the cell study bench its gain spreads 0.9 dB over the corners against 1.9 dB
 for a plain neutralised cell, with 10 % more bandwidth at ss_cold (doc/failures.md, "The cell
-study"). Cross-coupled cap_cmim of 0.58 fF per um of pair width cancel part of the Miller
-capacitance; their size is set against the group-delay row.
+study"). Cross-coupled cap_cmim cancel part of the Miller capacitance. They are sized per cell
+against the bandwidth at ss_hot and the group delay at ss_cold: 0.34 fF per um of pair width in
+cells 1 to 4, 0.41, 0.49 and 0.87 in cells 5 to 7, 1.28 in cell 8 and 0.81 in cell 9. Per ps of
+group delay a cap in cells 7 to 9 buys about 1.7 times the bandwidth that one in cells 2 to 5
+does, and cell 1's, on term_in's heavy output node, costs both, so it is the kit's smallest
+(doc/failures.md, "Bandwidth from the mid-band gain").
 
 Each tail is a mirror of one reference finger. The finger's drain is held at the pair's common
 source by a replica pair (gates on the inputs, scaled to the 100 uA reference), so the ratio holds
@@ -91,7 +95,7 @@ in an ABBAABBA row, and the bias master's 1 : 8 pair is a 3 x 3 with the unit at
 | leaf | script | size (um) | own configuration and row |
 |---|---|---|---|
 | term_in | layout/term_in.tcl | 36.2 x 35.8 | signoff/term_in.toml: S11 of the block alone, 100 MHz to 5 GHz, <= -10 dB |
-| gain_chain | layout/gain_chain.tcl | 200.9 x 72.5 | signoff/gain_chain.toml: chain_alone_bw (out of reach) and the planted layout fault |
+| gain_chain | layout/gain_chain.tcl | 201.0 x 75.7 | signoff/gain_chain.toml: chain_alone_bw, the chain alone into the driver, >= 5.5 GHz, and the planted layout fault |
 | out_driver | layout/out_driver.tcl | 34.4 x 63.5 | signoff/out_driver.toml: differential output resistance at 1 GHz, 80 to 110 ohm |
 | offset_loop | layout/offset_loop.tcl | 259.0 x 41.6 | signoff/offset_loop.toml: filter time constant, 30.8 to 83.5 us |
 | bias_tree | layout/bias_tree.tcl | 271.0 x 98.2 | signoff/bias_tree.toml: start-up of the block alone, <= 2 us |
@@ -104,7 +108,7 @@ leave the bias tree's left edge, rise in a Metal5 column at the macro's left edg
 the channel to each block's Metal5 stub. The loop's feedback drains rise on Metal5 in the gap
 between term_in and cell 1, 6 um apart. vdd is on TopMetal2 (the row's rails and a strap down the
 left edge) and vss on TopMetal1 (a strap down the left edge joining the rails). The macro is
-313.4 um by 234.6 um; its coil ports are the leaves' TopMetal2 pads. Plot:
+313.5 um by 230.8 um; its coil ports are the leaves' TopMetal2 pads. Plot:
 doc/plots/ruspeak_core_layout.png (`make layout-plot`); the core alone:
 doc/plots/gain_chain_layout.png.
 
@@ -113,64 +117,62 @@ signoff/ruspeak_core.toml checks the macro (DRC, LVS, capacitance extraction, it
 operating point), and `make rules` measures LU.b and the wide-metal spacing rules on it with the
 project's own script (doc/layout_rules.md). signoff/ruspeak.toml lists ruspeak_core with its
 layout, so every bench simulates the extracted macro: each run's cells.spice holds the extracted
-ruspeak_core (1606 MOS, 2571 capacitors) and no schematic block. The coils are sized for m = 3.1
-on the macro's extracted node capacitance at tt.
+ruspeak_core (1606 MOS, 2559 wiring capacitors) and no schematic block. The coils are sized for
+m = 3.1 on the macro's extracted node capacitance at tt.
 
 ## 4. Results
-The table gives every row of signoff/ruspeak.toml at tt and at its worst corner, before the macro
-(gain_chain drawn and extracted, every other block as its schematic: `signoff run
-signoff/ruspeak.toml` on a checkout of 92e60e8) and on the extracted macro (CI: `.ci/run` on a
-clean clone of 1ae9657 with an empty HOME, 2026-12-25; its tables are
-build/signoff/NAME/spec/table.md). Trim code 3. The logic rows come from Icarus and the kit's OpenROAD flow and did
-not change.
+The table gives every row of signoff/ruspeak.toml at tt and at its worst corner on the extracted
+macro (`signoff sim signoff/ruspeak.toml BENCH --corner C` of each bench at its corners on commit
+c1d4f9e; the logic rows from the CI run of 1ae9657). Gain and peaking are taken at 1 GHz; the
+bandwidth and the low corner are counted from the mid-band gain at 10 MHz. Trim code 3. The logic
+rows come from Icarus and the kit's OpenROAD flow.
 
-| row | limit | before: tt | before: worst | macro: tt | macro: worst |
-|---|---|---|---|---|---|
-| gain | >= 32 dB | 39.15 | 33.84 (ss_hot_lowr) | 38.82 | 33.23 (ss_hot_lowr) |
-| bandwidth | >= 5 GHz | 6.17 | 5.24 (ss_hot) | 5.95 | 5.03 (ss_hot) |
-| peaking | <= 1 dB | 0.08 | 0.11 (ss_hot) | 0.09 | 0.12 (ss_hot) |
-| group_delay | <= 12 ps | 7.04 | 10.27 (ss_cold) | 7.12 | 10.12 (ss_cold) |
-| low_corner | <= 1000 kHz | 44.8 | 53.8 (ff_cold) | 42.3 | 51.0 (ff_cold) |
-| swing | >= 300 mVppd | 480.2 | 365.1 (ss_hot_lowr) | 480.8 | 345.1 (ss_hot_lowr) |
-| offset | <= 1.5 mV | | 0.81, worst of 30 samples | | 0.58, worst of 30 samples |
-| power | <= 60 mW | 52.7 | tt only | 52.7 | tt only |
-| loop_stability | >= 60 deg | 94.5 | 92.3 (ss_cold) | 94.3 | 91.7 (ss_cold) |
-| startup | <= 2 us | 0.30 | 0.36 (ss_hot_lowr) | 0.27 | 0.39 (ss_hot_lowr) |
-| function_typical | 0 errors | 0 | tt only | 0 | tt only |
-| function | 0 errors | 0 | 0 at every corner | 0 | 0 at every corner |
-| model_bandwidth | <= 10 % | 1.12 | 1.81 (ss_cold) | 1.10 | 1.84 (ss_cold) |
-| logic_bench / logic_reset / logic_routing | 0 | 0 | | 0 | |
-| logic_slack_slow / _fast | >= 0 ns | 4.38 / 4.16 | | 4.38 / 4.16 | |
-| s11 (stretch) | <= -10 dB | -16.1 | -15.3 (ff_cold) | -15.4 | -14.8 (ff_cold) |
-| eye (stretch, model) | >= 0.7 UI | 0.995 | 0.985 (ss_hot) | 0.995 | 0.985 (ss_cold) |
-| model_fit (own) | <= 5 % | 1.5 | 3.7 (ss_cold) | 1.9 | 4.2 (ss_cold) |
-| model_peaking (own) | <= 1 dB | 0.05 | 0.08 (ss_hot) | 0.06 | 0.09 (ss_hot) |
-| rppd / rhigh_noise_ratio (own) | 0.9 to 1.1 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| chain_bw_target (own) | >= 5.6 GHz | 6.17 | **5.24 (ss_hot), missed** | 5.95 | **5.03 (ss_hot), missed** |
-| trim_monotonic (own) | >= 0.5 mA | 6.23 | tt only | 6.21 | tt only |
-| trim_top_equal (own) | <= 1 % | 0 | tt only | 0 | tt only |
-| coil_m_min / coil_m_max (own) | 2.9 / 3.3 | 3.10 / 3.10 | tt only | 3.09 / 3.10 | tt only |
-| chain_alone_bw (own, gain_chain.toml) | >= 5.5 GHz | 6.33 | **5.36 (ss_hot), missed** | 6.31 | **5.31 (ss_hot), missed** |
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| gain | >= 32 dB | 38.82 | 33.23 (ss_hot_lowr) |
+| bandwidth | >= 5 GHz | 6.18 | 5.23 (ss_hot) |
+| peaking | <= 1 dB | 0.08 | 0.11 (ss_hot) |
+| group_delay | <= 12 ps | 6.47 | 9.68 (ss_hot) |
+| low_corner | <= 1000 kHz | 43.4 | 52.1 (ff_cold) |
+| swing | >= 300 mVppd | 481.4 | 347.1 (ss_hot_lowr) |
+| offset | <= 1.5 mV | | 0.55, worst of 30 samples |
+| power | <= 60 mW | 52.7 | tt only |
+| loop_stability | >= 60 deg | 94.3 | 91.7 (ss_cold) |
+| startup | <= 2 us | 0.27 | 0.39 (ss_hot_lowr) |
+| function_typical | 0 errors | 0 | tt only |
+| function | 0 errors | 0 | 0 at every corner |
+| model_bandwidth | <= 10 % | 1.31 | 1.52 (ss_cold) |
+| logic_bench / logic_reset / logic_routing | 0 | 0 | |
+| logic_slack_slow / _fast | >= 0 ns | 4.38 / 4.16 | |
+| s11 (stretch) | <= -10 dB | -15.5 | -14.8 (ff_cold) |
+| eye (stretch, model) | >= 0.7 UI | 1.0 | 0.99 (ss_cold) |
+| model_fit (own) | <= 5 % | 0.9 | 1.9 (ss_hot) |
+| model_peaking (own) | <= 1 dB | 0.08 | 0.11 (ss_hot) |
+| rppd / rhigh_noise_ratio (own) | 0.9 to 1.1 | 1.0000 | 1.0000 |
+| chain_bw_target (own) | >= 5.6 GHz | 6.18 | **5.23 (ss_hot), missed** |
+| trim_monotonic (own) | >= 0.5 mA | 6.21 | tt only |
+| trim_top_equal (own) | <= 1 % | 0 | tt only |
+| coil_m_min / coil_m_max (own) | 2.9 / 3.3 | 3.10 / 3.10 | tt only |
+| chain_alone_bw (own, gain_chain.toml) | >= 5.5 GHz | 6.78 | 5.73 (ss_hot) |
 
-The macro costs 0.22 GHz at ss_hot and 0.6 dB of gain at ss_hot_lowr: term_in's output node
-carries 14 fF more (its own wiring, the loop's drains and the risers to them), and the pairs of
-cells 1 to 4 and 6 and 9 gained fingers for their even unit counts (doc/failures.md, "Drawn
-macro"). The two own bandwidth targets stay out of reach after three recorded attempts each
-(doc/attempts/), as signoff/pending says.
+The binding corner for bandwidth is ss_hot, with 4.6 % above the row; the group delay's is ss_hot
+too, with 2.3 ps to spare. The own target chain_bw_target stays out of reach after three recorded
+attempts (doc/attempts/chain_bw_target_1.md to _3.md), as signoff/pending says.
 
-Plots of the extracted macro: doc/plots/ac_tt.png and doc/plots/eye_tt.png (`make sim`, tt),
-doc/plots/ac_corners.png (ac at the five corners) and doc/plots/eye_model_tt.png (the model's
-noisy PRBS15 eye at tt), both from `make plots`.
+Plots of the extracted macro, made on commit c1d4f9e: doc/plots/ac_tt.png and doc/plots/eye_tt.png
+(`make sim`, tt), doc/plots/ac_corners.png (ac at the five corners) and doc/plots/eye_model_tt.png
+(the model's noisy PRBS15 eye at tt), both from `make plots`.
 
-The leaf configurations and the macro's own give these figures (the same CI run).
+The leaf configurations and the macro's own give these figures (the CI run of 1ae9657; term_in's
+and gain_chain's rows from `signoff sim` on commit c1d4f9e).
 
 | configuration | DRC | LVS | row | tt | worst (corner) |
 |---|---|---|---|---|---|
-| term_in | clean | match | S11 <= -10 dB | -15.42 | -14.77 (ff_cold) |
+| term_in | clean | match | S11 <= -10 dB | -15.45 | -14.79 (ff_cold) |
 | out_driver | clean | match | output resistance 80 to 110 ohm | 92.4 | 85.3 (ff_cold), 100.9 (ss_cold) |
 | offset_loop | clean | match | filter time constant 30.8 to 83.5 us | 48.0 | 34.6 (ss_hot_lowr), 76.6 (ss_cold) |
 | bias_tree | clean | match | start-up <= 2 us | 0.26 | 0.40 (ss_hot_lowr) |
-| gain_chain | clean | match | chain_alone_bw >= 5.5 GHz | 6.31 | 5.31 (ss_hot), out of reach |
+| gain_chain | clean | match | chain_alone_bw >= 5.5 GHz | 6.78 | 5.73 (ss_hot) |
 | ruspeak_core | clean | match | bias references 300 to 900 mV | 424 to 442 | 402 (ff_cold), 548 (ss_hot_lowr) |
 
 Four planted faults are [[fault]] entries, each a patch applied to a copy:
@@ -251,8 +253,10 @@ took 17.5 minutes (1051 s, 3236 CPU seconds) and gave these minutes.
 
 ## 6. Behavioural model
 model/ruspeak_stage.va holds one stage: a tanh limiter (small-signal gain a0, limited swing vlim)
-into a shunt-peaked node (pole fp, coil zero fz) and a second pole fp2, with input and output
-common modes and, for the first stage, the termination. model/ruspeak_model.spice chains eleven
+into a shunt-peaked node (pole fp, coil zero fz), a second pole fp2 and a second-order section
+(centre f3, pole and zero Qs q3p and q3z), with input and output common modes and, for the first
+stage, the termination. The section carries the bump near 7 GHz that the next cell's feedback
+pair and neutralising caps put on the node ratios of cells 6 to 8. model/ruspeak_model.spice chains eleven
 stages. The bench `model` (`python3 -m ruspeak.model_bench`) fits every stage at the corner being
 run from the open chain's stage runs (benches/model_stages.sp), runs the transistor chain's own ac
 deck, writes the fitted cards to stages.inc under its run folder, and runs the model's ac

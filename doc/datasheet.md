@@ -5,10 +5,10 @@ Ruspeak amplifies a differential signal of 10 mVppd and up from a 50 ohm source 
 swing of about 0.4 to 0.5 Vppd into 100 ohm differential with 100 fF a side. It is built for the
 receive path of a 10 Gb/s optical link, in IHP SG13G2 with 1.2 V sg13_lv MOS only. Its eleven
 stages are shunt peaked at m = (R + Rcoil)^2 C / L = 3.1, the maximally flat group-delay value,
-so the group delay varies by at most 10.2 ps up to 5 GHz at any corner and the eye stays open. An
+so the group delay varies by at most 9.7 ps up to 5 GHz at any corner and the eye stays open. An
 offset-cancellation loop sets the lower corner near 50 kHz. A bias tree with a three-bit trim and
 a power-down pin sets every tail from a 100 uA reference. Every analog block is drawn in one macro,
-ruspeak_core (313 um by 235 um); the coils and the control logic lie outside it.
+ruspeak_core (314 um by 231 um); the coils and the control logic lie outside it.
 
 ```
            vdd (1.14-1.26 V)              coils: lumped, Q = 8 at 5 GHz, outside the macro
@@ -44,7 +44,7 @@ range, and the input is held so that no terminal pair of the input pair sees mor
 | parameter | value | basis |
 |---|---|---|
 | supply vdd | 1.26 V | the highest supply simulated (ff_cold) |
-| input amplitude per pin, peak | 0.59 V (2.36 Vppd differential) | `input_stress` bench on the extracted macro: the pin amplitude at which the on side's gate-source or gate-drain voltage reaches vdd is 0.598 V at ss_hot, 0.601 V at ss_hot_lowr, 0.661 V at ss_cold, 0.679 V at tt and 0.766 V at ff_cold |
+| input amplitude per pin, peak | 0.59 V (2.36 Vppd differential) | `input_stress` bench on the extracted macro: the pin amplitude at which the on side's gate-source or gate-drain voltage reaches vdd is 0.598 V at ss_hot, 0.601 V at ss_hot_lowr, 0.661 V at ss_cold, 0.678 V at tt and 0.766 V at ff_cold |
 | temperature | -40 to 85 C | the specification's range; nothing outside it was simulated |
 
 ## 4. Operating conditions
@@ -67,24 +67,26 @@ chain's DC transfer up to 0.6 V differential at the pins (0.3 V a pin).
 Each figure below was simulated at the five corners of the specification on the drawn macro,
 extracted with capacitance only. The corners are tt (1.20 V, 27 C), ss_hot (ss, 1.14 V, 85 C, high
 resistors), ss_hot_lowr (ss, 1.14 V, 85 C, low resistors), ss_cold (ss, 1.14 V, -40 C, high
-resistors) and ff_cold (ff, 1.26 V, -40 C, low resistors). Trim code 3.
+resistors) and ff_cold (ff, 1.26 V, -40 C, low resistors). Trim code 3. Gain and peaking are
+taken at 1 GHz; the -3 dB bandwidth and the low corner are counted from the mid-band gain at
+10 MHz.
 
 | parameter | limit | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold | worst | unit |
 |---|---|---|---|---|---|---|---|---|
-| gain at 1 GHz, pins to output | >= 32 | 38.82 | 38.63 | 33.23 | 44.51 | 37.85 | 33.23 | dB |
-| -3 dB bandwidth | >= 5 | 5.95 | 5.03 | 7.05 | 5.45 | 6.91 | 5.03 | GHz |
-| peaking above the 1 GHz gain | <= 1 | 0.09 | 0.12 | 0.06 | 0.09 | 0.06 | 0.12 | dB |
-| group-delay variation, 100 MHz to 5 GHz | <= 12 | 7.12 | 9.33 | 9.14 | 10.12 | 6.24 | 10.12 | ps |
-| low corner (offset loop) | <= 1000 | 42.3 | 33.9 | 31.7 | 48.9 | 51.0 | 51.0 | kHz |
-| S11 to 5 GHz (stretch) | <= -10 | -15.4 | -15.6 | -15.5 | -15.3 | -14.8 | -14.8 | dB |
-| limited swing, 10 mVppd PRBS7 | >= 300 | 481 | 490 | 345 | 517 | 461 | 345 | mVppd |
+| gain at 1 GHz, pins to output | >= 32 | 38.82 | 38.64 | 33.23 | 44.51 | 37.85 | 33.23 | dB |
+| -3 dB bandwidth | >= 5 | 6.18 | 5.23 | 7.65 | 5.73 | 7.17 | 5.23 | GHz |
+| peaking above the 1 GHz gain | <= 1 | 0.08 | 0.11 | 0.06 | 0.09 | 0.06 | 0.11 | dB |
+| group-delay variation, 100 MHz to 5 GHz | <= 12 | 6.47 | 9.68 | 9.00 | 8.85 | 5.68 | 9.68 | ps |
+| low corner (offset loop) | <= 1000 | 43.4 | 35.0 | 32.3 | 50.1 | 52.1 | 52.1 | kHz |
+| S11 to 5 GHz (stretch) | <= -10 | -15.5 | -15.7 | -15.5 | -15.4 | -14.8 | -14.8 | dB |
+| limited swing, 10 mVppd PRBS7 | >= 300 | 481 | 495 | 347 | 516 | 462 | 347 | mVppd |
 | wrong decisions, two PRBS7 periods | 0 | 0 | 0 | 0 | 0 | 0 | 0 | bits |
-| delay through the chain | | 128 | 148 | 117 | 137 | 115 | | ps |
+| delay through the chain | | 124 | 148 | 114 | 136 | 112 | | ps |
 | power while amplifying | <= 60 (tt) | 52.7 | 49.0 | 54.8 | 44.8 | 55.7 | | mW |
 | power-down supply current | | 1.93 | 4.57 | 4.57 | 0.02 | 0.89 | 4.57 | uA |
-| input-referred noise, to 7.5 GHz | | 176 | 194 | 219 | 146 | 154 | 219 | uV rms |
+| input-referred noise, to 7.5 GHz | | 178 | 198 | 223 | 149 | 155 | 223 | uV rms |
 | sensitivity estimate, BER 1e-12 | | 3.6 | 3.9 | 4.2 | 3.2 | 3.3 | 4.2 | mVppd |
-| offset-loop gain at low frequency | | 21.8 | 21.5 | 15.9 | 27.5 | 21.3 | | dB |
+| offset-loop gain at low frequency | | 21.8 | 21.5 | 15.9 | 27.5 | 21.2 | | dB |
 | offset-loop phase margin | >= 60 | 94.3 | 94.5 | 99.1 | 91.7 | 94.6 | 91.7 | deg |
 | start-up time | <= 2 | 0.27 | 0.37 | 0.39 | 0.24 | 0.22 | 0.39 | us |
 
@@ -93,8 +95,8 @@ loop.
 
 | parameter | limit | worst | mean | standard deviation | unit |
 |---|---|---|---|---|---|
-| input-referred offset magnitude, 30 samples at tt | <= 1.5 | 0.58 | 0.19 | 0.14 | mV |
-| gain at 1 GHz over the same samples | | 37.95 to 39.57 | | | dB |
+| input-referred offset magnitude, 30 samples at tt | <= 1.5 | 0.55 | 0.17 | 0.15 | mV |
+| gain at 1 GHz over the same samples | | 38.12 to 40.20 | | | dB |
 
 Notes on the figures:
 - The input-referred noise is the output noise from .noise, integrated from 10 kHz to 7.5 GHz,
@@ -103,7 +105,7 @@ Notes on the figures:
   kit's rppd and rhigh resistors make thermal noise in .noise (ratio to 4kT/R of 1.0000 at every
   corner, bench resistor_noise in CI).
 - The sensitivity is an estimate from .noise, not a bit-error simulation: 14.1 times the rms noise
-  (Q = 7.03 on each side of the threshold) plus twice the worst offset, 2 x 0.58 mV, because the
+  (Q = 7.03 on each side of the threshold) plus twice the worst offset, 2 x 0.55 mV, because the
   offset takes its share from one half of the eye. ngspice has no periodic noise analysis.
 - The power-down current is the supply current with pd high and the supply up. The start-up time
   is the worse of a 1 us supply ramp with pd low and pd falling with the supply up, to 2 % of the
@@ -116,11 +118,11 @@ th[2:0] for the bias tree.
 
 | trim[2:0] | th[2:0] | tail currents | supply current at tt | gain at tt | lowest tail at tt |
 |---|---|---|---|---|---|
-| 0 | 000 | 0.85 of nominal | 37.5 mA | 32.1 dB | 243 mV |
+| 0 | 000 | 0.85 of nominal | 37.5 mA | 32.1 dB | 242 mV |
 | 1 | 001 | 0.90 of nominal | | | |
 | 2 | 011 | 0.95 of nominal | | | |
-| 3 | 111 | nominal | 43.7 mA | 38.8 dB | 185 mV |
-| 4 to 7 | 111 | as code 3 | 43.7 mA (code 7) | 38.8 dB (code 7) | 185 mV (code 7) |
+| 3 | 111 | nominal | 43.7 mA | 38.8 dB | 184 mV |
+| 4 to 7 | 111 | as code 3 | 43.7 mA (code 7) | 38.8 dB (code 7) | 184 mV (code 7) |
 
 Codes 1 and 2 were not simulated on the whole chain, and the swing of each code is not simulated
 on the macro (the limited swing at code 3 is in section 5). Codes above 3 repeat code 3 because the
@@ -129,7 +131,9 @@ tails have no headroom for more current at ss_hot_lowr.
 ## 7. Behavioural model
 model/ruspeak_stage.va is one stage in Verilog-A (OpenVAF, continuous time): a tanh limiter of
 small-signal gain a0 and limited swing vlim drives a shunt-peaked node (pole fp, coil zero fz)
-followed by a second pole fp2. model/ruspeak_model.spice chains eleven of them: term_in (with the
+followed by a second pole fp2 and a second-order section, (1 + s/(q3z w3) + s^2/w3^2) /
+(1 + s/(q3p w3) + s^2/w3^2), whose centre f3 is held between 1 and 10 GHz and whose Qs are held
+between 0.3 and 3. model/ruspeak_model.spice chains eleven of them: term_in (with the
 termination rin, cin and rcin), the nine gain cells and the driver. The model bench fits every
 stage at the corner being run from the open chain's stage runs on the transistors (AC probes at
 each stage boundary, 100 MHz to 10 GHz, and a DC sweep for the limit), then compares the fitted
@@ -138,17 +142,17 @@ corner.
 
 | figure | limit | tt | ss_hot | ss_hot_lowr | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|---|
-| bandwidth, transistors | | 5.95 | 5.03 | 7.05 | 5.45 | 6.91 | GHz |
-| bandwidth, model | | 6.02 | 5.04 | 7.08 | 5.55 | 6.94 | GHz |
-| bandwidth error | <= 10 | 1.09 | 0.35 | 0.42 | 1.84 | 0.52 | % |
-| gain, model | | 38.79 | 38.60 | 33.21 | 44.47 | 37.83 | dB |
-| peaking, model | <= 1 (own) | 0.06 | 0.09 | 0.02 | 0.07 | 0.04 | dB |
-| largest stage misfit | <= 5 (own) | 1.9 | 3.6 | 1.3 | 4.2 | 1.2 | % |
-| eye width, PRBS7, 20 periods (stretch) | >= 0.7 | 0.995 | 0.99 | 0.995 | 0.985 | 1.0 | UI |
-| eye width, PRBS15, 12000 bits with noise | | 0.90 | 0.885 | 0.88 | 0.91 | 0.915 | UI |
-| eye height, PRBS15 with noise | | 387 | 365 | 266 | 441 | 378 | mV |
-| swing, PRBS15 | | 413 | 408 | 304 | 450 | 400 | mVppd |
-| injected noise, rms of each 20 ps sample at the EMF | | 765 | 854 | 942 | 628 | 672 | uV |
+| bandwidth, transistors | | 6.18 | 5.23 | 7.65 | 5.73 | 7.17 | GHz |
+| bandwidth, model | | 6.26 | 5.31 | 7.73 | 5.81 | 7.27 | GHz |
+| bandwidth error | <= 10 | 1.31 | 1.49 | 1.01 | 1.52 | 1.31 | % |
+| gain, model | | 38.82 | 38.63 | 33.24 | 44.51 | 37.85 | dB |
+| peaking, model | <= 1 (own) | 0.08 | 0.11 | 0.04 | 0.08 | 0.05 | dB |
+| largest stage misfit | <= 5 (own) | 0.9 | 1.9 | 1.0 | 1.3 | 0.7 | % |
+| eye width, PRBS7, 20 periods (stretch) | >= 0.7 | 1.0 | 0.995 | 0.995 | 0.99 | 0.995 | UI |
+| eye width, PRBS15, 12000 bits with noise | | 0.895 | 0.88 | 0.87 | 0.91 | 0.91 | UI |
+| eye height, PRBS15 with noise | | 390 | 373 | 268 | 443 | 379 | mV |
+| swing, PRBS15 | | 415 | 411 | 306 | 451 | 401 | mVppd |
+| injected noise, rms of each 20 ps sample at the EMF | | 765 | 854 | 942 | 628 | 671 | uV |
 
 The first seven rows come from the bench model, which CI runs; the PRBS15 rows from the bench
 eyes (`make eyes`), which runs the same fit with the chain's noise deck and the noisy record.
@@ -161,13 +165,14 @@ the noiseless record.
 Known limits of the model:
 - The cells limit harder than tanh. Each stage's tanh passes through its transfer's last point, so
   the limited levels agree, but the knee is softer, and the model's swing at 10 Gb/s is 12 to 17 %
-  below the transistors' (413 against 481 mVppd at tt).
-- The offset loop is not modelled. Its 32 to 51 kHz corner droops a run of 72 identical bits by
+  below the transistors' (415 against 481 mVppd at tt).
+- The offset loop is not modelled. Its 32 to 52 kHz corner droops a run of 72 identical bits by
   less than 0.3 %.
-- The fitted m = fz / fp of a stage (1.3 to 6.3 at tt) is not its coil's m: the fit folds the
-  active feedback, the neutralisation and the next stage's input into one pole pair and a second
-  pole.
-- The model's group delay varies by 6.8 to 10.8 ps up to 5 GHz against 6.2 to 10.1 ps on the
+- The fitted m = fz / fp of a stage is not its coil's m: the fit folds the active feedback, the
+  neutralisation and the next stage's input into one pole pair, a second pole and the section.
+  For stages 7 and 8 it often puts fz at the top of its range (1e13 Hz), so that the pair is a
+  single pole and the section carries the peaking.
+- The model's group delay varies by 4.9 to 9.0 ps up to 5 GHz against 5.7 to 9.7 ps on the
   transistors.
 
 ## 8. Curves
@@ -191,9 +196,9 @@ capacitance only; the sensitivity is computed from two of them.
 
 | figures | view | run |
 |---|---|---|
-| section 5 except noise and sensitivity; section 6 | extracted macro | `signoff run signoff/ruspeak.toml` in CI (`.ci/run` on a clean clone of commit 1ae9657); the prbs, startup, loop and trim benches' own printed figures are in its run folders |
-| section 5, noise; section 7, PRBS15 rows | extracted macro, and the model fitted on it | `make eyes` on commit eebddf6 (bench eyes at each corner, build/eyes/CORNER.log) |
+| section 5 except noise and sensitivity; section 6 | extracted macro | `signoff sim signoff/ruspeak.toml BENCH --corner C` of each bench at the five corners on commit c1d4f9e; the prbs, startup, loop and trim benches' own printed figures are in their run folders |
+| section 5, noise; section 7, PRBS15 rows | extracted macro, and the model fitted on it | the bench eyes at each corner on commit c1d4f9e, the commands of `make eyes` run side by side (build/eyes/CORNER.log) |
 | sensitivity | derived from the noise and offset figures | the formula in section 5 |
-| section 3, input amplitude | extracted macro | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner (no row runs this bench in CI) |
-| section 7, other rows | model fitted on the extracted macro | the bench model in the same CI run; within 0.02 points of bandwidth error of the same rows of `make eyes`, which ran before the stage runs' solver options last changed |
-| section 8 | as above | `make plots` on commit eebddf6 (ac at each corner, eyes at tt); the layout plots from `make layout-plot` |
+| section 3, input amplitude | extracted macro | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner on commit 075c631 (no row runs this bench in CI) |
+| section 7, other rows | model fitted on the extracted macro | the bench model in the same CI run; the eyes runs above gave the same figures |
+| section 8 | as above | `make plots` on commit c1d4f9e (ac at each corner, eyes at tt); the layout plot from `make layout-plot` on the same commit |

@@ -453,3 +453,38 @@ its layout (every block drawn and extracted, capacitance only).
 - What (found while drawing term_in): `ac lin 2 100e6 5e9` writes one point in ngspice 45, so the
   ac, model and noise benches had interpolated their 5 GHz (or 7.5 GHz) edge. Fix: three points,
   and ruspeak.post fails when the second sweep has no point at either edge.
+
+## Bandwidth from the mid-band gain
+- What: counted from the gain at 10 MHz, the bandwidth at ss_hot was 4.93 GHz against the 5 GHz
+  row on the extracted macro, where CI had passed it at 5.03 GHz. Cause: ruspeak/measure.py
+  referred both -3 dB points to the gain at 1 GHz, which at ss_hot lies 0.14 dB down the chain's
+  roll-off, so the row was judged at the -3.14 dB point; the coil code had been mended for the
+  same error and the measurement code had not. Fix: both -3 dB points refer to the mid-band gain
+  at 10 MHz, as the locked limits define it, with a known-answer test that tells the two
+  references apart (tests/test_measure.py); the circuit was then mended (the entries below and
+  doc/attempts/bandwidth_1.md to _3.md).
+- What: at ss_hot every cell's feedback tail sits at 0.08 to 0.09 V and gives 0.83 to 0.93 of
+  its tt current, where the rail asks for 1.007. Cause: the tail is a plain mirror of the cell's
+  reference, which the replica holds at the main tail's depth, not at the feedback pair's. Open:
+  held at the rail's ratio, the tails raise the feedback at ss_hot_lowr too and the gain there
+  falls to 31.92 dB; a feedback current from iref would meet both but needs nine more bias lines
+  (attempt 1).
+- What: with the neutralising caps at one size per um of pair width (0.58 fF/um), ss_hot was
+  1.6 % under the bandwidth row with 1.9 ps left of the group-delay row at ss_cold, and raising
+  them traded one for the other (attempt 2). Cause: a sensitivity run (each cell's caps 20 % up, scratch, ac at ss_hot
+  and ss_cold) showed that per ps of delay at ss_cold the caps of cells 7 to 9 buy about 1.7
+  times the bandwidth of those of cells 2 to 5, and cell 1's, on term_in's heavy node, cost both.
+  Fix: caps sized per cell, 2.00 um a side in cell 1 to 6.88 um in cell 8, coils refitted:
+  5.23 GHz at ss_hot, group delay at most 9.68 ps.
+- What: with the new caps the model bench failed at ss_cold ("stage shape misses the data by
+  10.2 %") and model_fit read 6.1 % at tt. Cause: the node ratios of stages 6 to 8 carry a bump
+  near 7 GHz and a slower fall above it from the next cell's feedback pair and caps, which one
+  pole pair, a zero and a second pole cannot follow. Fix: each model stage ends in a second-order
+  section held between 1 and 10 GHz with Qs of 0.3 to 3; the largest misfit is 1.9 %.
+- What: the first cut put cell 1's caps at 1.17 um, and LVS of gain_chain joined cell 1's input
+  to its output while the extraction of the macro lost its net names. Cause: the kit's Magic
+  generator draws cap_cmim no smaller than 2 um a side; below it the cap was not extracted as one
+  and its plates' metals were joined. Fix: 2.00 um.
+- What: the prbs bench's operating point failed at ss_cold on the new extraction (gmin and source
+  stepping, then the transient operating point). Cause: the 1 Tohm rshunt and gmin stepping that
+  the transient benches kept. Fix: rshunt 10 Gohm and source stepping at once, as in the ac bench.

@@ -12,8 +12,8 @@ make rules                                   # build/layout/ruspeak_core.gds
 make rules GDS=path.gds RULES_CELL=top       # another file, or one top cell of several
 ```
 
-On the macro (`make rules`, this tree) the farthest N+ point lies 11.54 um from a tie (margin
-8.46 um over 131 N+ areas and 33 ties), the closest space beside a wide Metal1 line is 0.745 um
+On the macro (`make rules`, this tree) the farthest N+ point lies 12.66 um from a tie (margin
+7.34 um over 131 N+ areas and 33 ties), the closest space beside a wide Metal1 line is 0.745 um
 (margin 0.525 um), and beside a wide line of Metal2 to Metal5 0.300 um (margin 0.060 um, at the
 filter inputs' Metal4 stubs near the macro's right edge).
 
