@@ -115,22 +115,14 @@ def test_ac_edges_are_simulated_points(tmp_path):
     assert code != 0 and figs == {} and "ac_edges.txt" in err
 
 
-def test_ac_edges_without_5ghz_fail(tmp_path):
+@pytest.mark.parametrize("edges, missing", [((10e6, 100e6), "5e+09"), ((100e6, 5e9), "1e+07")])
+def test_ac_edges_without_a_point_fail(tmp_path, edges, missing):
     write_ac(tmp_path)
-    fe = np.array([10e6, 100e6])
+    fe = np.array(edges)
     write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
                 [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j), ("n1", fe + 0j), ("n2", fe + 0j)])
     code, figs, err = post("ac", "--dir", str(tmp_path))
-    assert code != 0 and figs == {} and "no simulated point at 5e+09 Hz" in err
-
-
-def test_ac_edges_without_10mhz_fail(tmp_path):
-    write_ac(tmp_path)
-    fe = np.array([100e6, 5e9])
-    write_table(tmp_path / "ac_edges.txt", ("frequency", fe),
-                [("vo", fe + 0j), ("vi", fe + 0j), ("ii", fe + 0j), ("n1", fe + 0j), ("n2", fe + 0j)])
-    code, figs, err = post("ac", "--dir", str(tmp_path))
-    assert code != 0 and figs == {} and "no simulated point at 1e+07 Hz" in err
+    assert code != 0 and figs == {} and f"no simulated point at {missing} Hz" in err
 
 
 def test_ac_edges_with_other_columns_fail(tmp_path):
