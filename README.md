@@ -122,10 +122,10 @@ m = 3.1 on the macro's extracted node capacitance at tt.
 
 ## 4. Results
 The table gives every row of signoff/ruspeak.toml at tt and at its worst corner on the extracted
-macro (`signoff sim signoff/ruspeak.toml BENCH --corner C` of each bench at its corners on commit
-c1d4f9e; the logic rows from the CI run of 1ae9657). Gain and peaking are taken at 1 GHz; the
-bandwidth and the low corner are counted from the mid-band gain at 10 MHz. Trim code 3. The logic
-rows come from Icarus and the kit's OpenROAD flow.
+macro (CI: `.ci/run` on a clean clone of 3c41420 with an empty HOME, 2026-12-26; its tables are
+build/signoff/NAME/spec/table.md). Gain and peaking are taken at 1 GHz; the bandwidth and the low
+corner are counted from the mid-band gain at 10 MHz. Trim code 3. The logic rows come from Icarus
+and the kit's OpenROAD flow.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -163,8 +163,7 @@ Plots of the extracted macro, made on commit c1d4f9e: doc/plots/ac_tt.png and do
 (`make sim`, tt), doc/plots/ac_corners.png (ac at the five corners) and doc/plots/eye_model_tt.png
 (the model's noisy PRBS15 eye at tt), both from `make plots`.
 
-The leaf configurations and the macro's own give these figures (the CI run of 1ae9657; term_in's
-and gain_chain's rows from `signoff sim` on commit c1d4f9e).
+The leaf configurations and the macro's own give these figures (the same CI run).
 
 | configuration | DRC | LVS | row | tt | worst (corner) |
 |---|---|---|---|---|---|
@@ -239,17 +238,17 @@ no row, left CI for `make eyes`. The budget, bench by bench, from a spec-only `s
 
 That is about 4200 CPU seconds. The configurations run at once. The CI run named in section 4 was
 held to 4 of this machine's 8 cores (`taskset -c 0-3 .ci/run`) to stand for a slower machine: it
-took 17.5 minutes (1051 s, 3236 CPU seconds) and gave these minutes.
+took 22.5 minutes (1353 s, 4097 CPU seconds) and gave these minutes.
 
 | configuration | minutes |
 |---|---|
-| ruspeak (spec 737 s, faults 254 s) | 16.5 |
-| bias_tree | 4.4 |
-| gain_chain | 1.5 |
-| ruspeak_core | 1.5 |
-| term_in | 0.7 |
-| offset_loop | 0.7 |
-| out_driver | 0.6 |
+| ruspeak (spec 908 s, faults 359 s) | 21.2 |
+| bias_tree | 6.7 |
+| ruspeak_core | 1.8 |
+| gain_chain | 1.7 |
+| term_in | 1.0 |
+| offset_loop | 1.0 |
+| out_driver | 1.0 |
 
 ## 6. Behavioural model
 model/ruspeak_stage.va holds one stage: a tanh limiter (small-signal gain a0, limited swing vlim)

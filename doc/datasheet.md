@@ -196,7 +196,7 @@ capacitance only; the sensitivity is computed from two of them.
 
 | figures | view | run |
 |---|---|---|
-| section 5 except noise and sensitivity; section 6 | extracted macro | `signoff sim signoff/ruspeak.toml BENCH --corner C` of each bench at the five corners on commit c1d4f9e; the prbs, startup, loop and trim benches' own printed figures are in their run folders |
+| section 5 except noise and sensitivity; section 6 | extracted macro | `signoff run signoff/ruspeak.toml` in CI (`.ci/run` on a clean clone of commit 3c41420); the prbs, startup, loop and trim benches' own printed figures are in its run folders |
 | section 5, noise; section 7, PRBS15 rows | extracted macro, and the model fitted on it | the bench eyes at each corner on commit c1d4f9e, the commands of `make eyes` run side by side (build/eyes/CORNER.log) |
 | sensitivity | derived from the noise and offset figures | the formula in section 5 |
 | section 3, input amplitude | extracted macro | `signoff sim signoff/ruspeak.toml input_stress --corner C` at each corner on commit 075c631 (no row runs this bench in CI) |
