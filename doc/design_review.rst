@@ -240,6 +240,12 @@ The table lists every finding with its failing case, severity, what was done and
      - Blocks bandwidth
      - Referred to 10 MHz; neutralising caps sized per cell: 5.23 GHz.
      - tests/test_measure.py; ``ac`` at every corner, macro.
+   * - F2
+     - The datasheet claimed more than holds: input gate-to-bulk, start-up before the loop settles,
+       trim codes 0 to 2, power-down leakage at 85 C.
+     - Minor
+     - Statements narrowed in doc/datasheet.md.
+     - None: documents only.
 
 2. Later work
 -------------

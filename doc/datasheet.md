@@ -39,7 +39,9 @@ The pins are those of the subcircuit ruspeak in cells/ruspeak.spice, in its orde
 ## 3. Absolute maximum ratings
 Stresses beyond these can damage the IP's 1.2 V thin-oxide devices. The kit's documentation was
 not read for a stress rating of its own, so the supply is held to the top of the specification's
-range, and the input is held so that no terminal pair of the input pair sees more than the supply.
+range, and the input is held so that the input pair's gate-source and gate-drain voltages stay
+within the supply. Its gate-to-bulk voltage is vdd plus the pin's peak, which at this rating
+exceeds the 1.6 V that the kit's models flag.
 
 | parameter | value | basis |
 |---|---|---|
@@ -58,7 +60,7 @@ The electrical characteristics hold under these conditions.
 | input amplitude at the pins | 10 | | | mVppd |
 | source resistance, each side | | 50 | | ohm |
 | load | | 100 ohm differential, 100 fF a side | | |
-| trim code | | 3 | | |
+| trim code | 3 | 3 | 7 | |
 
 No transient run drives the input above 10 mVppd; the stage runs of the model bench take the
 chain's DC transfer up to 0.6 V differential at the pins (0.3 V a pin).
@@ -83,7 +85,7 @@ taken at 1 GHz; the -3 dB bandwidth and the low corner are counted from the mid-
 | wrong decisions, two PRBS7 periods | 0 | 0 | 0 | 0 | 0 | 0 | 0 | bits |
 | delay through the chain | | 124 | 148 | 114 | 136 | 112 | | ps |
 | power while amplifying | <= 60 (tt) | 52.7 | 49.0 | 54.8 | 44.8 | 55.7 | | mW |
-| power-down supply current | | 1.93 | 4.57 | 4.57 | 0.02 | 0.89 | 4.57 | uA |
+| power-down supply current | | 1.93 | 4.57 | 4.57 | 0.02 | 0.89 | 4.57, these corners only | uA |
 | input-referred noise, to 7.5 GHz | | 178 | 198 | 223 | 149 | 155 | 223 | uV rms |
 | sensitivity estimate, BER 1e-12 | | 3.6 | 3.9 | 4.2 | 3.2 | 3.3 | 4.2 | mVppd |
 | offset-loop gain at low frequency | | 21.8 | 21.5 | 15.9 | 27.5 | 21.2 | | dB |
@@ -107,9 +109,12 @@ Notes on the figures:
 - The sensitivity is an estimate from .noise, not a bit-error simulation: 14.1 times the rms noise
   (Q = 7.03 on each side of the threshold) plus twice the worst offset, 2 x 0.55 mV, because the
   offset takes its share from one half of the eye. ngspice has no periodic noise analysis.
-- The power-down current is the supply current with pd high and the supply up. The start-up time
-  is the worse of a 1 us supply ramp with pd low and pd falling with the supply up, to 2 % of the
-  operating supply current.
+- The power-down current is the supply current with pd high and the supply up. With pd high,
+  leakage at 85 C on typical and fast transistors draws much more than these corners show.
+- The start-up time is the worse of a 1 us supply ramp with pd low and pd falling with the supply
+  up, to 2 % of the operating supply current. The output follows its input only once the offset
+  loop has settled, several microseconds later. Until then a small input can come out with the
+  wrong sign on a part with a large offset.
 - The delay is the chain's delay that the PRBS7 eye is sampled at, searched in 1 ps steps.
 
 ## 6. Trim
@@ -124,9 +129,11 @@ th[2:0] for the bias tree.
 | 3 | 111 | nominal | 43.7 mA | 38.8 dB | 184 mV |
 | 4 to 7 | 111 | as code 3 | 43.7 mA (code 7) | 38.8 dB (code 7) | 184 mV (code 7) |
 
-Codes 1 and 2 were not simulated on the whole chain, and the swing of each code is not simulated
-on the macro (the limited swing at code 3 is in section 5). Codes above 3 repeat code 3 because the
-tails have no headroom for more current at ss_hot_lowr.
+Codes 0 to 2 fail the specification's gain row at ss_hot_lowr, so the electrical characteristics
+hold at codes 3 to 7 only. The trim bench runs codes 0, 3 and 7, so codes 1 and 2 have no figures
+above, and the swing of each code is not simulated on the macro (the limited swing at code 3 is in
+section 5). Codes above 3 repeat code 3 because the tails have no headroom for more current at
+ss_hot_lowr.
 
 ## 7. Behavioural model
 model/ruspeak_stage.va is one stage in Verilog-A (OpenVAF, continuous time): a tanh limiter of
