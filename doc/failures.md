@@ -481,10 +481,11 @@ its layout (every block drawn and extracted, capacitance only).
   near 7 GHz and a slower fall above it from the next cell's feedback pair and caps, which one
   pole pair, a zero and a second pole cannot follow. Fix: each model stage ends in a second-order
   section held between 1 and 10 GHz with Qs of 0.3 to 3; the largest misfit is 1.9 %.
-- What: the first cut put cell 1's caps at 1.17 um, and LVS of gain_chain joined cell 1's input
-  to its output while the extraction of the macro lost its net names. Cause: the kit's Magic
-  generator draws cap_cmim no smaller than 2 um a side; below it the cap was not extracted as one
-  and its plates' metals were joined. Fix: 2.00 um.
+- What: the first cut put cell 1's caps at 1.17 um. LVS of gain_chain found 16 cap_cmim against
+  18 and cell 1's input nets joined to its output nets, and the macro's extraction lost its net
+  names. Cause: below the 2 um a side that the kit's Magic generator sets as its smallest
+  (ihp-sg13g2-cap.tcl, wmin 2.00), the two caps were not extracted as devices; why their plates
+  came out joined was not looked into. Fix: 2.00 um.
 - What: the prbs bench's operating point failed at ss_cold on the new extraction (gmin and source
   stepping, then the transient operating point). Cause: the 1 Tohm rshunt and gmin stepping that
   the transient benches kept. Fix: rshunt 10 Gohm and source stepping at once, as in the ac bench.
